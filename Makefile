@@ -1,0 +1,78 @@
+# -----------------------------------------------------------------------------
+# Makefile  Build, simulate and sign off ocavo-drive
+# -----------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+CONFIGS  := $(wildcard signoff/*.toml)
+MAIN     := signoff/ocavo_drive.toml
+TYPICAL  := tt_27C_1v80
+DIE      ?= mc7
+PYTHON   ?= python3
+
+export TMPDIR := /tmp
+
+.PHONY: all setup sim check test signoff trim gmid logic-figures clean
+
+all: setup ctl
+
+include mk/logic.mk
+
+# -----------------------------------------------------------------------------
+# Set-up
+# -----------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice verilator iverilog signoff > /dev/null || { echo "missing ngspice, verilator, iverilog or signoff"; false; }
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Main job: the whole macro with its controller at the typical corner
+# -----------------------------------------------------------------------------
+
+sim: all
+	signoff sim $(MAIN) function --corner $(TYPICAL)
+
+# -----------------------------------------------------------------------------
+# Tests, then the whole sign-off of every configuration
+# -----------------------------------------------------------------------------
+
+check: test signoff
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic-bench logic-reset cosim-smoke
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
+# Design runs
+# -----------------------------------------------------------------------------
+
+trim: all
+	$(PYTHON) tools/die.py trim --die $(DIE)
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# the logic bench's figures for signoff's command bench
+logic-figures: ctl
+	@$(MAKE) -s logic-bench > build/logic-bench.log 2>&1; \
+	  grep -E '^failures = ' build/logic-bench.log || { cat build/logic-bench.log; echo "the logic bench gave no count"; false; }
+	@$(MAKE) -s logic-reset > build/logic-reset.log 2>&1; \
+	  grep -E '^unknown_outputs = ' build/logic-reset.log || { cat build/logic-reset.log; echo "the reset test gave no count"; false; }
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,102 @@
+* trim  Controller trim at 27 C, then the captured code at -40 and 85 C
+
+* The simulator's reset destroys the cosimulated controller, so after each
+* temperature change the code captured at 27 C is loaded back with
+* trim_load and read again at the pins.
+
+.include $ROOT/benches/harness.spice
+.include $ROOT/cells/ocavo_drive.spice
+
+.param start_on=1 load_on=0 tv4=0 tv3=0 tv2=0 tv1=0 tv0=0
+
+*-----------------------------------------------------------------------------
+* supplies and controls
+*-----------------------------------------------------------------------------
+vdd     vdd   0  {vdd}
+vcm     vcm   0  0.9
+ven     en    0  {vdd}
+vstart  start 0  pwl(0 0 1u 0 1.0001u {vdd*start_on} 1.1u {vdd*start_on} 1.1001u 0)
+vload   load  0  pwl(0 0 0.5u 0 0.5001u {vdd*load_on} 0.6u {vdd*load_on} 0.6001u 0)
+vv4     val4  0  {vdd*tv4}
+vv3     val3  0  {vdd*tv3}
+vv2     val2  0  {vdd*tv2}
+vv1     val1  0  {vdd*tv1}
+vv0     val0  0  {vdd*tv0}
+
+* inputs at their 0.5 V common mode, then 0.4 V differential from 14.4 us
+* for the gain in both chop states
+vsrcp   srcp  0  pwl(0 0.5 14.4u 0.5 14.4001u 0.7)
+vsrcn   srcn  0  pwl(0 0.5 14.4u 0.5 14.4001u 0.3)
+rsrcp   srcp  inp 200
+rsrcn   srcn  inn 200
+
+*-----------------------------------------------------------------------------
+* macro and harness
+*-----------------------------------------------------------------------------
+xdut    inp inn vcm en chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0
++       dacp dacn cmpp cmpn vdd 0 ocavo_drive
+xh      en start load val4 val3 val2 val1 val0
++       chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0
++       tag busy done ok dacp dacn cmpp cmpn vcm vdd harness
+
+.control
+set num_threads=1
+save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* trim at 27 C
+tran 1n 16u
+let held = v(cmpp) - v(cmpn)
+let x = v(srcp) - v(srcn)
+wrdata trim_27.txt v(track) v(chop) held x v(done) v(ok)
+meas tran c4 find v(trim4) at=15.9u
+meas tran c3 find v(trim3) at=15.9u
+meas tran c2 find v(trim2) at=15.9u
+meas tran c1 find v(trim1) at=15.9u
+meas tran c0 find v(trim0) at=15.9u
+let b4 = c4 > 0.9
+let b3 = c3 > 0.9
+let b2 = c2 > 0.9
+let b1 = c1 > 0.9
+let b0 = c0 > 0.9
+let code_27 = (1 - 2 * b4) * (8 * b3 + 4 * b2 + 2 * b1 + b0)
+echo "code_27 = $&code_27"
+
+* the captured code at -40 and 85 C
+alterparam start_on=0
+alterparam load_on=1
+alterparam tv4=$&b4
+alterparam tv3=$&b3
+alterparam tv2=$&b2
+alterparam tv1=$&b1
+alterparam tv0=$&b0
+
+reset
+option temp=-40
+tran 1n 2.6u
+let held = v(cmpp) - v(cmpn)
+let x = v(srcp) - v(srcn)
+wrdata trim_m40.txt v(track) v(chop) held x
+meas tran d4 find v(trim4) at=2.5u
+meas tran d3 find v(trim3) at=2.5u
+meas tran d2 find v(trim2) at=2.5u
+meas tran d1 find v(trim1) at=2.5u
+meas tran d0 find v(trim0) at=2.5u
+let code_m40 = (1 - 2 * (d4 > 0.9)) * (8 * (d3 > 0.9) + 4 * (d2 > 0.9) + 2 * (d1 > 0.9) + (d0 > 0.9))
+echo "code_m40 = $&code_m40"
+
+reset
+option temp=85
+tran 1n 2.6u
+let held = v(cmpp) - v(cmpn)
+let x = v(srcp) - v(srcn)
+wrdata trim_85.txt v(track) v(chop) held x
+meas tran e4 find v(trim4) at=2.5u
+meas tran e3 find v(trim3) at=2.5u
+meas tran e2 find v(trim2) at=2.5u
+meas tran e1 find v(trim1) at=2.5u
+meas tran e0 find v(trim0) at=2.5u
+let code_85 = (1 - 2 * (e4 > 0.9)) * (8 * (e3 > 0.9) + 4 * (e2 > 0.9) + 2 * (e1 > 0.9) + (e0 > 0.9))
+echo "code_85 = $&code_85"
+.endc
+.end

@@ -1,0 +1,46 @@
+* wake  Off current, then wake from cold, after 50 ns and after 2 us off
+
+* en rises 0.5 ns before a sampling instant each time, the hardest phase,
+* because the last sample within 500 ns then has the least time to settle.
+* A DC input makes every sample of one chop state the same, so each judged
+* sample is compared with the mean of its chop state from 3 us after the
+* cold wake until en falls again.
+
+.include $ROOT/benches/harness.spice
+.include $ROOT/cells/ocavo_drive.spice
+
+*-----------------------------------------------------------------------------
+* supplies and sources
+*-----------------------------------------------------------------------------
+vdd     vdd   0  {vdd}
+vcm     vcm   0  0.9
+vzero   zero  0  0
+ven     en    0  pwl(0 0 1157n 0 1157.1n {vdd} 5607n {vdd} 5607.1n 0 5657n 0 5657.1n {vdd}
++                    6107n {vdd} 6107.1n 0 8157n 0 8157.1n {vdd})
+
+* half scale, 0.4 V differential about the 0.5 V input common mode
+vsrcp   srcp  0  0.7
+vsrcn   srcn  0  0.3
+rsrcp   srcp  inp 200
+rsrcn   srcn  inn 200
+
+*-----------------------------------------------------------------------------
+* macro and harness
+*-----------------------------------------------------------------------------
+xdut    inp inn vcm en chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0
++       dacp dacn cmpp cmpn vdd 0 ocavo_drive
+xh      en zero zero zero zero zero zero zero
++       chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0
++       tag busy done ok dacp dacn cmpp cmpn vcm vdd harness
+
+.control
+set num_threads=1
+save v(track) v(chop) v(cmpp) v(cmpn) v(en) i(vdd)
+tran 1n 8.65u
+meas tran ioff avg i(vdd) from=0.3u to=1.1u
+let off_ua = -ioff * 1e6
+echo "off_ua = $&off_ua"
+let held = v(cmpp) - v(cmpn)
+wrdata wake.txt v(track) v(chop) held v(en)
+.endc
+.end

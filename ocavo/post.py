@@ -1,0 +1,297 @@
+# ---------------------------------------------------------------------------
+# post.py  Figures printed after each bench run
+# ---------------------------------------------------------------------------
+"""python3 -m ocavo.post BENCH [DIR]
+
+Reads the records a bench deck wrote in its run folder ($SIGNOFF_DIR, or DIR)
+and prints its figures as name = value lines.
+"""
+import os
+import sys
+
+import numpy as np
+
+from ocavo import measure
+from ocavo.measure import MeasureError
+
+VDD_DEFAULT = 1.8
+
+
+def supply(folder):
+    value = os.environ.get("SIGNOFF_VDD")
+    if value:
+        return float(value)
+    path = os.path.join(folder, "vdd.txt")
+    if os.path.exists(path):
+        return float(open(path).read().split()[0])
+    return VDD_DEFAULT
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# loop
+# ---------------------------------------------------------------------------
+
+def loop(folder):
+    margins = {"diff": [], "cm": []}
+    for state in ("track", "conversion"):
+        volts = measure.read_ac(os.path.join(folder, f"loop_{state}_v.txt"),
+                                ["return_p", "return_n", "forward_p", "forward_n"])
+        amps = measure.read_ac(os.path.join(folder, f"loop_{state}_i.txt"), ["source_p", "source_n"])
+        if not np.allclose(volts["frequency"], amps["frequency"]):
+            raise MeasureError("voltage and current runs on different frequencies")
+        frequency = volts["frequency"]
+
+        # current from each injection node into the return side, and into the forward side
+        into_return = {side: -amps[f"source_{side}"] for side in "pn"}
+        into_forward = {"p": 1 + amps["source_p"], "n": amps["source_n"]}
+
+        for mode, sign in (("diff", -1), ("cm", 1)):
+            tv = -(volts["return_p"] + sign * volts["return_n"]) / (volts["forward_p"] + sign * volts["forward_n"])
+            ti = (into_return["p"] + sign * into_return["n"]) / (into_forward["p"] + sign * into_forward["n"])
+            crossover, margin = measure.phase_margin(frequency, *split(measure.middlebrook(tv, ti)))
+            emit(f"crossover_{mode}_{state}_mhz", crossover / 1e6)
+            emit(f"pm_{mode}_{state}_deg", margin)
+            margins[mode].append(margin)
+
+    emit("pm_diff_deg", min(margins["diff"]))
+    emit("pm_cm_deg", min(margins["cm"]))
+
+
+def split(loop_gain):
+    return loop_gain.real, loop_gain.imag
+
+
+# ---------------------------------------------------------------------------
+# function
+# ---------------------------------------------------------------------------
+
+FUNCTION_SAMPLES = 32
+READOUT_DELAY = 20e-9
+
+
+def function(folder):
+    vdd = supply(folder)
+    record = measure.read_wrdata(os.path.join(folder, "function.txt"), ["track", "chop", "held", "x"])
+    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=1e-6)
+    if len(held) < FUNCTION_SAMPLES:
+        raise MeasureError(f"{len(held)} held samples after 1 us, {FUNCTION_SAMPLES} needed")
+    instants = instants[:FUNCTION_SAMPLES]
+    held, sign = held[:FUNCTION_SAMPLES], sign[:FUNCTION_SAMPLES]
+    gain, offset, delay, residual = measure.fit_with_delay(record, instants, held, sign)
+    emit("gain", gain)
+    emit("delay_ns", delay * 1e9)
+    emit("offset_mv", offset / gain * 1e3)
+    emit("error_mv", float(np.max(np.abs(residual))) / abs(gain) * 1e3)
+
+
+# ---------------------------------------------------------------------------
+# settle
+# ---------------------------------------------------------------------------
+
+def settle(folder):
+    vdd = supply(folder)
+    record = measure.read_wrdata(os.path.join(folder, "settle.txt"), ["chop", "out"])
+    edges = chop_edges(record, vdd)
+    if len(edges) != 2:
+        raise MeasureError(f"{len(edges)} chop edges, expected one each way")
+    at_40 = [measure.settling_error_mv(record, "out", edge, 40e-9, 1e-6) for edge in edges]
+    at_35 = [measure.settling_error_mv(record, "out", edge, 35e-9, 1e-6) for edge in edges]
+    emit("error_cross_mv", at_40[0])
+    emit("error_straight_mv", at_40[1])
+    emit("error_mv", abs(measure.worst(at_40)))
+    emit("error_35ns_mv", abs(measure.worst(at_35)))
+
+
+def chop_edges(record, vdd):
+    time, chop = record["time"], record["chop"]
+    rising = measure.falling_edges(time, -chop, -vdd / 2)
+    falling = measure.falling_edges(time, chop, vdd / 2)
+    return sorted(list(rising) + list(falling))
+
+
+# ---------------------------------------------------------------------------
+# thd
+# ---------------------------------------------------------------------------
+
+REST_START, REST_SAMPLES = 1.0e-6, 16
+TONE_START, TONE_SAMPLES, TONE_CYCLES = 2.8e-6, 128, 13
+
+
+def thd(folder):
+    vdd = supply(folder)
+    record = measure.read_wrdata(os.path.join(folder, "thd.txt"), ["track", "chop", "held", "x"])
+    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=REST_START)
+    rest = held[instants < TONE_START][:REST_SAMPLES]
+    if len(rest) < REST_SAMPLES:
+        raise MeasureError(f"{len(rest)} samples at rest, {REST_SAMPLES} needed")
+    tone = instants >= TONE_START
+    held, sign = held[tone][:TONE_SAMPLES], sign[tone][:TONE_SAMPLES]
+    if len(held) < TONE_SAMPLES:
+        raise MeasureError(f"{len(held)} tone samples, {TONE_SAMPLES} needed")
+    offset = float(np.mean(rest))
+    demodulated = sign * (held - offset)
+    emit("offset_mv", offset * 1e3)
+    emit("thd_dbc", measure.thd_dbc(demodulated, TONE_CYCLES))
+
+
+# ---------------------------------------------------------------------------
+# wake and start-up
+# ---------------------------------------------------------------------------
+
+WAKE_WINDOW = 500e-9
+SETTLED_AFTER = 3e-6
+
+
+def wake(folder):
+    vdd = supply(folder)
+    check_operating_point(folder)
+    record = measure.read_wrdata(os.path.join(folder, "wake.txt"), ["track", "chop", "held", "en"])
+    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+    rises = measure.rising_edges(record["time"], record["en"], vdd / 2)
+    falls = measure.falling_edges(record["time"], record["en"], vdd / 2)
+    if len(rises) != 3:
+        raise MeasureError(f"{len(rises)} enable edges, expected 3")
+    cold = measure.last_sample_within(instants, rises[0], WAKE_WINDOW)
+    start = instants[cold] + SETTLED_AFTER
+    stop = min(fall for fall in falls if fall > start) if any(falls > start) else record["time"][-1]
+    reference = measure.reference_by_state(instants, held, sign, start, stop)
+    errors = []
+    for name, rise in zip(("cold", "gap_50ns", "gap_2us"), rises):
+        k = measure.last_sample_within(instants, rise, WAKE_WINDOW)
+        error = measure.held_error_mv(held[k], sign[k], reference)
+        emit(f"error_{name}_mv", error)
+        emit(f"judged_{name}_ns", (instants[k] - rise) * 1e9)
+        errors.append(error)
+    emit("error_mv", abs(measure.worst(errors)))
+
+
+def startup(folder):
+    vdd = supply(folder)
+    record = measure.read_wrdata(os.path.join(folder, "startup.txt"), ["track", "chop", "held"])
+    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+    k = measure.last_sample_within(instants, 5e-6, 1e-6)
+    reference = measure.reference_by_state(instants, held, sign, instants[k] + SETTLED_AFTER,
+                                           record["time"][-1])
+    emit("error_mv", abs(measure.held_error_mv(held[k], sign[k], reference)))
+
+
+def check_operating_point(folder):
+    """Fail a run whose operating point fell back to a transient one."""
+    path = os.path.join(folder, "run.log")
+    try:
+        text = open(path).read().lower()
+    except OSError as error:
+        raise MeasureError(f"no simulator log to check the operating point ({error})") from error
+    if "transient op" in text or "optran" in text:
+        raise MeasureError("the operating point with en low fell back to a transient one")
+
+
+# ---------------------------------------------------------------------------
+# trim
+# ---------------------------------------------------------------------------
+
+UNTRIMMED_WINDOW = (0.2e-6, 1.0e-6)
+TRIMMED_27_WINDOW = (12.8e-6, 14.4e-6)
+GAIN_WINDOW = (14.6e-6, 16.0e-6)
+RELOADED_WINDOW = (0.8e-6, 2.6e-6)
+OFFSET_SAMPLES = 16
+
+
+def trim(folder):
+    vdd = supply(folder)
+    codes = printed_figures(folder, ("code_27", "code_m40", "code_85"))
+    if len(set(codes.values())) != 1:
+        raise MeasureError(f"the code changed across temperatures: {codes}")
+
+    record = measure.read_wrdata(os.path.join(folder, "trim_27.txt"),
+                                 ["track", "chop", "held", "x", "done", "ok"])
+    instants, held, sign, x = measure.held_samples(record, vdd, READOUT_DELAY)
+    finished = measure.rising_edges(record["time"], record["done"], vdd / 2)
+    if len(finished) == 0 or finished[0] > TRIMMED_27_WINDOW[0]:
+        raise MeasureError("the trim did not finish before its offset was measured")
+    emit("trim_ok", 1.0 if measure.value_at(record, "ok", TRIMMED_27_WINDOW[0]) > vdd / 2 else 0.0)
+
+    untrimmed = window(instants, held, UNTRIMMED_WINDOW, minimum=6)
+    trimmed = window(instants, held, TRIMMED_27_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
+    gain, gain_error = chopped_gain(instants, held, sign, x, np.mean(trimmed))
+    emit("gain", gain)
+    emit("gain_error", gain_error)
+    emit("untrimmed_mv", measure.offset_mv(untrimmed, gain))
+    emit("offset_27_mv", abs(measure.offset_mv(trimmed, gain)))
+
+    for name in ("m40", "85"):
+        record = measure.read_wrdata(os.path.join(folder, f"trim_{name}.txt"), ["track", "chop", "held", "x"])
+        instants, held, _, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+        reloaded = window(instants, held, RELOADED_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
+        emit(f"offset_{name}_mv", abs(measure.offset_mv(reloaded, gain)))
+
+
+def window(instants, values, span, minimum):
+    chosen = np.asarray(values)[(instants >= span[0]) & (instants < span[1])]
+    if len(chosen) < minimum:
+        raise MeasureError(f"{len(chosen)} samples between {span[0] * 1e6:g} and {span[1] * 1e6:g} us, "
+                           f"{minimum} needed")
+    return chosen
+
+
+def chopped_gain(instants, held, sign, x, offset):
+    """Gain in each chop state from a DC input, and their relative difference."""
+    inside = (instants >= GAIN_WINDOW[0]) & (instants < GAIN_WINDOW[1])
+    gains = {}
+    for state in (1.0, -1.0):
+        chosen = inside & (sign == state)
+        if not np.any(chosen):
+            raise MeasureError(f"no gain sample in chop state {state:+.0f}")
+        gains[state] = float(np.mean((held[chosen] - offset) / (state * x[chosen])))
+    gain = (gains[1.0] + gains[-1.0]) / 2
+    return gain, (gains[1.0] - gains[-1.0]) / gain
+
+
+def printed_figures(folder, names):
+    """Figures that the deck printed as name = value lines in run.log."""
+    path = os.path.join(folder, "run.log")
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no simulator log ({error})") from error
+    found = {}
+    for line in lines:
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError as error:
+                raise MeasureError(f"unreadable figure line: {line}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the deck printed no {', '.join(missing)}")
+    return found
+
+
+BENCHES = {
+    "function": function,
+    "loop": loop,
+    "settle": settle,
+    "startup": startup,
+    "thd": thd,
+    "trim": trim,
+    "wake": wake,
+}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m ocavo.post {{{'|'.join(BENCHES)}}} [DIR]")
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

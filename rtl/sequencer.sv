@@ -1,0 +1,64 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv  Sample ticks and switch phases
+// ----------------------------------------------------------------------------
+
+module sequencer (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  input  logic chop_next,
+  output logic chop,
+  output logic track,
+  output logic reset,
+  output logic sample_start
+);
+
+  // ---------------------------------------------------------------------------
+  // Tick counter
+  // ---------------------------------------------------------------------------
+
+  localparam logic [4:0] LAST_TICK  = 5'd19;
+  localparam logic [4:0] LAST_TRACK = 5'd7;
+
+  logic [4:0] tick;
+  logic [4:0] tick_next;
+  logic       active;
+  logic       active_next;
+
+  assign sample_start = (tick == LAST_TICK);
+  assign tick_next    = sample_start ? '0 : tick + 5'd1;
+
+  // The switches park as soon as en is low, but they only come back at the
+  // next sample boundary, so the first sample after a wake always gets its
+  // full track phase.
+  assign active_next = en & (active | sample_start);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      tick <= '0;
+    else
+      tick <= tick_next;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Phase outputs
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      active <= 1'b0;
+      chop   <= 1'b0;
+      track  <= 1'b0;
+      reset  <= 1'b1;
+    end else begin
+      active <= active_next;
+      track  <= active_next & (tick_next <= LAST_TRACK);
+      reset  <= ~active_next | (tick_next == LAST_TICK);
+      if (!active_next)
+        chop <= 1'b0;
+      else if (sample_start)
+        chop <= chop_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# test_post.py  Known answers for the figures each bench prints
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from ocavo import post
+from ocavo.measure import MeasureError
+
+VDD = 1.8
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+def write_columns(path, time, columns):
+    data = []
+    for column in columns:
+        data += [time, column]
+    np.savetxt(path, np.column_stack(data))
+
+
+# ---------------------------------------------------------------------------
+# loop
+# ---------------------------------------------------------------------------
+
+def loop_gain(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def write_loop(folder, state, diff, cm, frequency):
+    """Records whose Middlebrook combination gives the loops diff and cm."""
+    ratio = 0.3  # return-side over forward-side impedance at the break
+    tv = {"dm": diff + ratio, "cm": cm + ratio}
+    ti = {"dm": (diff + 1) / ratio, "cm": (cm + 1) / ratio}
+    forward_p, forward_n = np.ones_like(diff), np.zeros_like(diff)
+    return_p = (-tv["dm"] - tv["cm"]) / 2
+    return_n = (tv["dm"] - tv["cm"]) / 2
+    d = -ti["dm"] / (1 + ti["dm"])
+    c = -ti["cm"] / (1 + ti["cm"])
+    source_p, source_n = (d + c) / 2, (c - d) / 2
+
+    def write(path, columns):
+        data = []
+        for column in columns:
+            data += [frequency, column.real, column.imag]
+        np.savetxt(path, np.column_stack(data))
+
+    write(folder / f"loop_{state}_v.txt", [return_p, return_n, forward_p, forward_n])
+    write(folder / f"loop_{state}_i.txt", [source_p, source_n])
+
+
+@pytest.mark.parametrize("worse", ["track", "conversion"])
+def test_loop_takes_the_worse_state(tmp_path, capsys, worse):
+    frequency = np.logspace(3, 10, 281)
+    weak = loop_gain(frequency, 1000.0, 1e5, 80e6)      # about 52 degrees
+    strong = loop_gain(frequency, 1000.0, 1e5, 400e6)   # about 76 degrees
+    cm = loop_gain(frequency, 300.0, 1e5, 60e6)
+    for state in ("track", "conversion"):
+        write_loop(tmp_path, state, weak if state == worse else strong, cm, frequency)
+    post.loop(str(tmp_path))
+    printed = figures(capsys)
+    crossover = printed[f"crossover_diff_{worse}_mhz"] * 1e6
+    expected = 180 - math.degrees(math.atan(crossover / 1e5) + math.atan(crossover / 80e6))
+    assert printed["pm_diff_deg"] == pytest.approx(expected, abs=0.5)
+    assert printed["pm_diff_deg"] < printed[f"pm_diff_{'conversion' if worse == 'track' else 'track'}_deg"]
+    crossover_cm = printed["crossover_cm_track_mhz"] * 1e6
+    expected_cm = 180 - math.degrees(math.atan(crossover_cm / 1e5) + math.atan(crossover_cm / 60e6))
+    assert printed["pm_cm_deg"] == pytest.approx(expected_cm, abs=0.5)
+
+
+def test_loop_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.loop(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# trim
+# ---------------------------------------------------------------------------
+
+def trim_record(windows, gain=0.94, chop_pattern=None, end=16.1e-6, done_at=None):
+    """Held samples on the sequencer's grid; windows map (start, stop) to an input-referred offset."""
+    time = np.arange(0, end, 0.5e-9)
+    track = np.zeros_like(time)
+    chop = np.zeros_like(time)
+    held = np.zeros_like(time)
+    x = np.zeros_like(time)
+    count = int((end - 117.5e-9) // 100e-9)
+    for k in range(count):
+        start = 117.5e-9 + k * 100e-9
+        instant = start + 40e-9
+        bit = chop_pattern[k % len(chop_pattern)] if chop_pattern else 0
+        sign = -1 if bit else 1
+        offset = 0.0
+        level = 0.0
+        for (low, high), (value, signal) in windows.items():
+            if low <= instant < high:
+                offset, level = value, signal
+        in_sample = (time >= start) & (time < start + 100e-9)
+        track[in_sample & (time < instant)] = VDD
+        chop[in_sample] = VDD * bit
+        x[in_sample] = level
+        held[in_sample] = gain * (sign * level + offset)
+    columns = {"track": track, "chop": chop, "held": held, "x": x}
+    if done_at is not None:
+        columns["done"] = np.where(time > done_at, VDD, 0.0)
+        columns["ok"] = columns["done"]
+    return time, columns
+
+
+def write_trim(folder, untrimmed, trimmed, cold, hot, codes=(5, 5, 5)):
+    pattern = [0, 1, 1, 0, 1, 0, 0, 1]
+    time, columns = trim_record({(0.2e-6, 1.0e-6): (untrimmed, 0.0),
+                                 (1.0e-6, 14.4e-6): (trimmed, 0.0),
+                                 (14.4e-6, 16.1e-6): (trimmed, 0.4)},
+                                chop_pattern=pattern, done_at=12.3e-6)
+    write_columns(folder / "trim_27.txt", time,
+                  [columns[name] for name in ("track", "chop", "held", "x", "done", "ok")])
+    for name, offset in (("m40", cold), ("85", hot)):
+        time, columns = trim_record({(0.0, 2.6e-6): (offset, 0.0)}, chop_pattern=pattern, end=2.6e-6)
+        write_columns(folder / f"trim_{name}.txt", time,
+                      [columns[key] for key in ("track", "chop", "held", "x")])
+    (folder / "run.log").write_text(
+        f"code_27 = {codes[0]}\ncode_m40 = {codes[1]}\ncode_85 = {codes[2]}\n")
+
+
+def test_trim_offsets_and_signs(tmp_path, capsys):
+    write_trim(tmp_path, untrimmed=3.0e-3, trimmed=-1.2e-3, cold=0.3e-3, hot=-0.5e-3)
+    post.trim(str(tmp_path))
+    printed = figures(capsys)
+    assert printed["gain"] == pytest.approx(0.94, rel=1e-3)
+    assert printed["untrimmed_mv"] == pytest.approx(3.0, abs=0.01)
+    # a trimmed offset beyond the limit in the negative direction must not pass a max of 0.8
+    assert printed["offset_27_mv"] == pytest.approx(1.2, abs=0.01)
+    assert printed["offset_m40_mv"] == pytest.approx(0.3, abs=0.01)
+    assert printed["offset_85_mv"] == pytest.approx(0.5, abs=0.01)
+    assert printed["gain_error"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_untrimmed_keeps_its_sign(tmp_path, capsys):
+    write_trim(tmp_path, untrimmed=-2.0e-3, trimmed=0.1e-3, cold=0.1e-3, hot=0.1e-3)
+    post.trim(str(tmp_path))
+    assert figures(capsys)["untrimmed_mv"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_trim_code_change_fails(tmp_path):
+    write_trim(tmp_path, untrimmed=1e-3, trimmed=0.0, cold=0.0, hot=0.0, codes=(5, 0, 5))
+    with pytest.raises(MeasureError):
+        post.trim(str(tmp_path))
+
+
+def test_trim_missing_code_line_fails(tmp_path):
+    write_trim(tmp_path, untrimmed=1e-3, trimmed=0.0, cold=0.0, hot=0.0)
+    (tmp_path / "run.log").write_text("code_27 = 5\ncode_85 = 5\n")
+    with pytest.raises(MeasureError):
+        post.trim(str(tmp_path))

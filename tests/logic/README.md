@@ -1,0 +1,73 @@
+# Controller logic
+
+## 1. Design
+
+The controller is synthesisable SystemVerilog in rtl/. It contains the modules prbs, sequencer and trim_search under the top module controller, all clocked at 200 MHz with an asynchronous active-low reset and registered outputs. Every 100 ns sample is 20 ticks of 5 ns. The tick counter runs from rst_n whether or not en is high, and the PRBS steps once a sample from the all-ones state.
+
+Table 1 gives the phases of one sample while en is high.
+
+| Ticks | track | reset | chop                                  |
+|-------|-------|-------|---------------------------------------|
+| 0–7   | 1     | 0     | set at the start of tick 0            |
+| 8–18  | 0     | 0     | held                                  |
+| 19    | 0     | 1     | held                                  |
+
+en passes through a two-flop synchronizer. While it is low, chop, track and reset are parked at 0, 0 and 1. When it rises, the outputs stay parked until the next sample boundary, so the first sample after a wake has its full track phase. The first track edge comes at most 22 clocks after en rises.
+
+In normal operation chop is the PRBS bit of the sample, and prbs_out carries the same bit for a second cell. On the rising edge of valid the controller captures code, and chop_tag takes the chop bit that the sample was tracked with. chop_tag holds until the next valid.
+
+## 2. Trim
+
+A rising edge on trim_start while no trim runs saves the present code and starts a search. While it runs, chop alternates every sample, so every sum holds both chop states equally. Each step waits two settling samples and then sums 2·code − 1023 over its samples. A sum of exactly zero reads as negative. Table 2 lists the steps, where s is the sign found in the first step and m the magnitude kept so far.
+
+| Step        | trim        | half                    | Samples | Decision                          |
+|-------------|-------------|-------------------------|---------|-----------------------------------|
+| sign        | 0           | off                     | 16      | s = +1 if the sum is positive     |
+| bit 8 to 1  | s·(m + bit) | on, adds s·0.25 mV back | 16      | keep the bit if the sum reads s   |
+| verify low  | t − 1       | off                     | 8       | the sum must be positive          |
+| verify high | t + 1       | off                     | 8       | the sum must be negative          |
+
+At t = ±15 the missing verify code is replaced by t with the search cell shifting 0.25 mV further, and a sum that still reads s there marks the die as saturated. The bit-8 trial must move the sum, against the sign step, by 64 to 96 on the 2·code − 1023 scale (2 to 3 codes a sample). trim_ok is set when both verify sums pass, this live check passes and the die did not saturate. A failed trim, or en falling at any point, restores the saved code and ends with trim_done high and trim_ok low. trim_start and trim_load are ignored while trim_busy is high. trim_load loads trim_value at any other time, and rst_n clears the code.
+
+## 3. Cosimulation
+
+rtl/ocavo_ctl.v wraps the controller for ngspice d_cosim with one 21-bit input vector and one 15-bit output vector, because vlnggen reorders top-level ports. Its header holds the bit map. The d_cosim instance lists both vectors from the most significant bit down. The library is loaded as build/ctl/ocavo_ctl.so relative to the project top directory.
+
+## 4. Targets
+
+The make targets in mk/logic.mk are listed in Table 3.
+
+| Target      | Action                                                                      | Pass line           |
+|-------------|-----------------------------------------------------------------------------|---------------------|
+| ctl         | builds build/ctl/ocavo_ctl.so with vlnggen                                  |                     |
+| cosim-smoke | runs tests/logic/cosim_smoke.sp on the library and checks the sample phases | failures = 0        |
+| logic-bench | lints the RTL, builds controller_tb with Verilator and runs it              | BENCH PASS          |
+| logic-reset | runs reset_tb under Icarus and counts outputs that are x or z after reset   | unknown_outputs = 0 |
+
+## 5. Testbench
+
+controller_tb drives the controller through die_model, which turns chop, track, trim and half into codes. The held voltage at the last clock of track is
+
+held = chain_gain · (gain · (±x) + raw_offset + trim_gain · (cell − t · 0.5 mV)) + noise
+
+where x is 0 during trims, cell is −0.25 mV for half = 10 and +0.25 mV for half = 11, and noise is an optional fixed-seed gaussian draw. The code is floor(held / 1.5625 mV) + 512, clamped to 0 to 1023, and valid is pulsed in tick 16.
+
+Table 4 lists the cases. Every failure prints one line starting with FAIL, and the run ends with the failure count.
+
+| Case                  | Expectation                                                                                 |
+|-----------------------|---------------------------------------------------------------------------------------------|
+| PRBS                  | first 32 bits, 32831 bits against the recurrence, period 32767                              |
+| phases                | every sample has 20 ticks, track in ticks 0–7, reset in tick 19, chop moving only at tick 0 |
+| chop_tag              | equals the chop of the sample whose code was last captured                                  |
+| en low                | chop, track and reset parked for 500 clocks                                                 |
+| wake                  | en raised in each of the 20 ticks, outputs parked until a full first sample                 |
+| named offsets         | ±0.24, ±0.26, ±0.70, +2.4, +2.99, +3.01, ±7.4 mV end trim_ok within ±0.25 mV                |
+| sweep                 | −7.50 to +7.50 mV in 0.01 mV steps, each trim_ok within ±0.25 mV                            |
+| saturated             | ±9 mV ends with trim_ok low and the previous code                                           |
+| dead chain            | chain_gain = 0 ends with trim_ok low and the previous code                                  |
+| trim step 0.4 and 1.8 | fails the live check, previous code kept                                                    |
+| trim step 1.4         | reported only, because a 3.36 LSB move is inside the live check                             |
+| abort                 | en dropped in each of the seven steps restores the previous code                            |
+| restart while busy    | trim_start and trim_load during a trim change neither result nor length                     |
+| code register         | rst_n clears, trim_load restores, en toggling holds the code                                |
+| noise                 | 300 dice with 175 uV rms, at least 90% trimmed, every trimmed die within ±0.8 mV            |
