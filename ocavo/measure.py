@@ -71,7 +71,8 @@ def held_samples(record, vdd, readout_delay, start=0.0):
 
     Returns arrays of the sampling instants, the held differential voltage
     read readout_delay after each instant, the chop sign (+1 straight,
-    -1 crossed) at the instant and the differential input there.
+    -1 crossed) at the instant and the differential input there (None where
+    the record has no input).
     """
     instants = falling_edges(record["time"], record["track"], vdd / 2)
     instants = instants[(instants >= start) & (instants + readout_delay <= record["time"][-1])]
@@ -80,7 +81,7 @@ def held_samples(record, vdd, readout_delay, start=0.0):
     held = np.array([value_at(record, "held", t + readout_delay) for t in instants])
     chop = np.array([value_at(record, "chop", t) for t in instants])
     sign = np.where(chop > vdd / 2, -1.0, 1.0)
-    x = np.array([value_at(record, "x", t) for t in instants])
+    x = np.array([value_at(record, "x", t) for t in instants]) if "x" in record else None
     return instants, held, sign, x
 
 

@@ -1,4 +1,7 @@
+chopper block testbench: resistance difference between chop states
+*-----------------------------------------------------------------------------
 * chopper_mismatch.sp  Chopper resistance difference between chop states
+*-----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/chopper.spice

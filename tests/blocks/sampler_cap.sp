@@ -1,4 +1,7 @@
+sampler block testbench: load on the amplifier outputs
+*-----------------------------------------------------------------------------
 * sampler_cap.sp  Sampler load on the amplifier outputs
+*-----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/sampler.spice

@@ -1,4 +1,7 @@
+sampler block testbench: feedback network values and ratio mismatch
+*-----------------------------------------------------------------------------
 * sampler_resistors.sp  Feedback network values and ratio mismatch
+*-----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/sampler.spice

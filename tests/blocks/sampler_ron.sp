@@ -1,4 +1,7 @@
+sampler block testbench: switch resistance
+*-----------------------------------------------------------------------------
 * sampler_ron.sp  Sampler switch resistance
+*-----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/sampler.spice
