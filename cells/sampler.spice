@@ -78,7 +78,7 @@ xbr2p  rs   rsb    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0
 * Every phase is one static gate followed by its driver. The pfet gate is
 * driven one stage after the phase node and the nfet gate two stages after
 * it, so the nfet gate is the last to open. Each interlock reads that nfet
-* gate through two slow inverters.
+* gate through slow inverters.
 
 * comparator side, on while track or reset is high or the reset switch is
 * still closed, which holds it through the reset-to-track edge

@@ -136,6 +136,15 @@ error. A delay common to all samples is an aperture delay, not an error, so
 the function measurement fits the delay with the gain and the offset
 (ocavo/measure.py, fit_with_delay). The same run then read 0.10 mV.
 
+3.6 Short logic pfets leaked in power-down
+------------------------------------------
+
+The switch blocks' runs found that pfet_01v8 at 0.15 µm leaks about 48 nA/µm
+at ff, 85 C with its gate at its source, against 4 pA/µm at 0.25 µm. The
+amplifier's buffers and trim switches had about 15 µm of such devices, worth
+several hundred nA of the 1 µA power-down budget. Fix: every logic pfet in
+the amplifier and the cmfb is 0.25 µm long, as in the switch blocks.
+
 4. Block notes
 ==============
 

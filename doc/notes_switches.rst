@@ -13,7 +13,10 @@ instance of the same nfet_01v8_lvt and pfet_01v8_lvt, so the two chop states
 see the same resistance apart from mismatch. Both terminals sit at the
 summing-node common mode of 0.75 V. There the pfet has only 0.75 V of gate
 drive against a 1 V back bias, so the nfet sets the resistance and the pfet is
-kept small to hold the summing-node capacitance near 150 fF.
+kept small to hold the summing-node capacitance near 150 fF. The block
+figures below were taken at 0.75 V. With the input common mode later fixed at
+0.5 V the summing nodes sit near 0.71 V (doc/design_notes.rst, section 1),
+where the nfet has more gate drive and Ron is a little lower.
 
 The break-before-make driver is a pair of NOR gates. Each phase node is the NOR
 of its chop polarity and the other phase's nfet gate, read through two small
@@ -104,7 +107,7 @@ gates of each state, has a sigma of 0.33 ohm and a worst case of 0.64 ohm.
 That is a chopped gain error of 2.1e-4 sigma.
 
 The sampler switch resistances follow. The track figure is the worst over 0.5
-to 1.3 V, the other two are at vcm.
+to 1.3 V, and the other two are taken at vcm.
 
 ===================================  ===========  ============  ===========  ===========
 Switch Ron (ohm)                     tt 27C 1.80  ss -40C 1.71  ss 85C 1.71  ff 85C 1.89
@@ -145,6 +148,10 @@ supply, power-down (nA)              1.06         0.94          1.53         1.8
 amplifier load, track (pF)           2.48         2.32          2.64         2.38
 amplifier load, conversion (fF)      224          237           245          207
 ===================================  ===========  ============  ===========  ===========
+
+The conversion current is a transient average over 170 to 195 ns, while the
+comparator plates float. An operating point in the same state draws 0.08 nA at
+tt, and the difference has not been traced further.
 
 The held gain is the comparator-plate voltage after readout over the output
 voltage at the sampling instant. It is below 1 by the 30 fF comparator load
@@ -188,13 +195,13 @@ and fixes.
 Failure                                         Cause                                       Fix
 ==============================================  ==========================================  ==========================================
 Chopper node capacitance 223 fF                 a 24 um pfet_01v8_lvt (l=0.35) per gate     pfet 8 um, nfet 36 to 32 um, now 150 fF
-Chopper gap 0.17 ns at ff 85 C                  each NOR read the other nfet gate directly  two small inverters in each feedback path
+Chopper gap 0.17 ns at ff 85 C                  minimum inverters in the feedback paths     longer feedback inverters, now 0.31 ns
 Sampler drew 1.16 uA in power-down at ff 85 C   pfet_01v8 at l=0.15 leaks 48 nA/um there    every logic pfet at l=0.25 (4 pA/um),
                                                                                             now 1.8 nA
 Chopper edge to fully on 1.6 ns at ss           the l=0.25 pfets slowed every stage         pfets widened 1.5 times, drivers enlarged,
                                                                                             now 1.45 ns
-Resistor ratio offset estimated at 0.28 mV      two series units of 2.85 um, where the      one unit of 5.73 um each, 86 uV sigma
-for a 50 mV shift                               poly heads dominate the mismatch
+Resistor ratio offset of 0.28 mV for a 50 mV    two series units of 2.85 um, where the      one unit of 5.73 um each, 86 uV sigma
+shift, estimated from the kit's mismatch terms  poly heads dominate the mismatch
 ==============================================  ==========================================  ==========================================
 
 6. Open points
@@ -203,7 +210,7 @@ for a 50 mV shift                               poly heads dominate the mismatch
 The chopper does not meet a Ron flat within +-2 % over +-50 mV. At 0.75 V the
 pfet is near threshold, so the gate behaves as an nfet whose overdrive moves
 with the terminal voltage. Cancelling the nfet's slope would need about 260 um
-of lvt pfet per gate (about 0.7 pF), far past the 150 fF budget. The summing
+of lvt pfet per gate (about 0.7 pF of gate), far past the 150 fF budget. The summing
 nodes carry only the loop error, so the slope acts on the common mode. It
 changes the gain of both chop states together and is not a source of
 distortion.

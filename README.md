@@ -61,7 +61,7 @@ Table 2. Ports
 |------|-----------|----------|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | signal, ±0.8 V differential about a 0.5 V common mode, from a 200 Ω source a side |
-| vcm | input | common mode of the SAR cell, 0.9 V; sinks no DC current |
+| vcm | input | common mode of the SAR cell, 0.9 V; it charges the capacitor plates and feeds the cmfb sense (under 1 µA DC) |
 | en | input | high is active, low is power-down |
 | chop | input | PRBS bit, high crosses the signal |
 | track | input | high connects the driver to the capacitors |
