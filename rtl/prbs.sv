@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module prbs #(
-  parameter logic [14:0] SEED = 15'h7fff
+  // 786 steps past all ones, so chop changes often from the first sample on
+  parameter logic [14:0] SEED = 15'h1243
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -15,8 +15,9 @@ module controller_tb;
   localparam real TOLERANCE_MV  = 1e-6;
   localparam real TRIMMED_LIMIT = 0.8;           // trimmed offset limit, mV
 
-  // first 32 bits of x^15 + x^14 + 1 from the all-ones state, bit 0 first
-  localparam logic [31:0] PRBS_HEAD   = 32'h3000_4000;
+  // first 32 bits of x^15 + x^14 + 1 from the seed, bit 0 first
+  localparam logic [31:0] PRBS_HEAD   = 32'hdcb6_d1b6;
+  localparam logic [14:0] PRBS_SEED   = 15'h1243;
   localparam int          PRBS_PERIOD = 32767;
 
   logic       clk        = 1'b0;
@@ -260,8 +261,8 @@ module controller_tb;
       if (observed[n] !== PRBS_HEAD[n])
         fail($sformatf("prbs: bit %0d is %b, expected %b", n, observed[n], PRBS_HEAD[n]));
 
-    // b[n] = b[n-14] xor b[n-15], started from fifteen ones
-    history    = '1;
+    // b[n] = b[n-14] xor b[n-15], started from the seed
+    history    = PRBS_SEED;
     mismatches = 0;
     for (int n = 0; n < PRBS_PERIOD + 64; n++) begin
       bit expected;

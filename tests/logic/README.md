@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The controller is synthesisable SystemVerilog in rtl/. It contains the modules prbs, sequencer and trim_search under the top module controller, all clocked at 200 MHz with an asynchronous active-low reset and registered outputs. Every 100 ns sample is 20 ticks of 5 ns. The tick counter runs from rst_n whether or not en is high, and the PRBS steps once a sample from the all-ones state.
+The controller is synthesisable SystemVerilog in rtl/. It contains the modules prbs, sequencer and trim_search under the top module controller, all clocked at 200 MHz with an asynchronous active-low reset and registered outputs. Every 100 ns sample is 20 ticks of 5 ns. The tick counter runs from rst_n whether or not en is high, and the PRBS steps once a sample from its seed 0x1243, the state 786 steps past all ones, chosen so that chop changes often from the first sample on.
 
 Table 1 gives the phases of one sample while en is high.
 
