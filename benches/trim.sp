@@ -54,11 +54,11 @@ meas tran c3 find v(trim3) at=15.9u
 meas tran c2 find v(trim2) at=15.9u
 meas tran c1 find v(trim1) at=15.9u
 meas tran c0 find v(trim0) at=15.9u
-let b4 = c4 > 0.9
-let b3 = c3 > 0.9
-let b2 = c2 > 0.9
-let b1 = c1 > 0.9
-let b0 = c0 > 0.9
+let b4 = c4 gt 0.9
+let b3 = c3 gt 0.9
+let b2 = c2 gt 0.9
+let b1 = c1 gt 0.9
+let b0 = c0 gt 0.9
 let code_27 = (1 - 2 * b4) * (8 * b3 + 4 * b2 + 2 * b1 + b0)
 echo "code_27 = $&code_27"
 
@@ -82,7 +82,7 @@ meas tran d3 find v(trim3) at=2.5u
 meas tran d2 find v(trim2) at=2.5u
 meas tran d1 find v(trim1) at=2.5u
 meas tran d0 find v(trim0) at=2.5u
-let code_m40 = (1 - 2 * (d4 > 0.9)) * (8 * (d3 > 0.9) + 4 * (d2 > 0.9) + 2 * (d1 > 0.9) + (d0 > 0.9))
+let code_m40 = (1 - 2 * (d4 gt 0.9)) * (8 * (d3 gt 0.9) + 4 * (d2 gt 0.9) + 2 * (d1 gt 0.9) + (d0 gt 0.9))
 echo "code_m40 = $&code_m40"
 
 reset
@@ -96,7 +96,7 @@ meas tran e3 find v(trim3) at=2.5u
 meas tran e2 find v(trim2) at=2.5u
 meas tran e1 find v(trim1) at=2.5u
 meas tran e0 find v(trim0) at=2.5u
-let code_85 = (1 - 2 * (e4 > 0.9)) * (8 * (e3 > 0.9) + 4 * (e2 > 0.9) + 2 * (e1 > 0.9) + (e0 > 0.9))
+let code_85 = (1 - 2 * (e4 gt 0.9)) * (8 * (e3 gt 0.9) + 4 * (e2 gt 0.9) + 2 * (e1 gt 0.9) + (e0 gt 0.9))
 echo "code_85 = $&code_85"
 .endc
 .end

@@ -145,6 +145,20 @@ amplifier's buffers and trim switches had about 15 µm of such devices, worth
 several hundred nA of the 1 µA power-down budget. Fix: every logic pfet in
 the amplifier and the cmfb is 0.25 µm long, as in the switch blocks.
 
+3.7 Trim step 58% too large
+----------------------------
+
+The first trim run on a mismatch instance (``make trim DIE=mc7``) moved the
+held voltage by 0.78 mV a code, so the 4 mV trial failed the controller's
+live-chain check and the trim ended with trim_ok low. The forced-code bench
+(benches/trimstep.sp) read 0.788 mV a code at tt. Two causes: the 13 µm wide
+reference diode against 1 µm units doubled the unit current through the
+narrow-width effect, and its standard-Vt gate put the ibtrim pin at 0.61 V,
+too low for the bias block's output, which then passed 3 µA instead of 4 µA.
+Fix: the diode is 13 instances of the unit device, and diode and units are
+pfet_01v8_lvt, which puts the pin at 1.14 V. The bench then read 0.518 mV a
+code at tt and 0.513 to 0.546 mV over the four corners.
+
 4. Block notes
 ==============
 
