@@ -92,7 +92,7 @@ xmfp1  b1    vbp   a1    a1  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1
 xmon1  outn  b1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19      $ 350 uA at gm/ID 12
 xmop1  outn  a1    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09 $ 350 uA at gm/ID 11
 xcb1   outn  zb1   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5                                              $ 1.2 pF on the nfet gate only, GBW near 150 MHz
-xrb1   zb1   b1    vss sky130_fd_pr__res_high_po w=1.41 l=1.5                                           $ zero nulling
+xrb1   zb1   b1    vss sky130_fd_pr__res_high_po w=1.41 l=3                                           $ about 1 k, puts the zero in the left half-plane near 170 MHz
 xra1   za1   a1    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * side 2 drives outp
@@ -102,7 +102,7 @@ xmfp2  b2    vbp   a2    a2  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1
 xmon2  outp  b2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19
 xmop2  outp  a2    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
 xcb2   outp  zb2   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=3
 xra2   za2   a2    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * power-down clamps

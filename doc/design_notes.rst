@@ -65,7 +65,7 @@ The lvt output PMOS leaks about 0.2 µA/µm at ff, 85 C with its gate at vdd. A
 standard-Vt PMOS switch in its source, off in power-down, stacks with it and
 cuts the leakage to picoamperes.
 
-A 1.2 pF Miller capacitor with a nulling resistor of about 600 Ω goes from each output
+A 1.2 pF Miller capacitor with a nulling resistor of about 1 kΩ goes from each output
 to the NMOS gate node. The trim DAC steers binary-weighted PMOS sources of
 about 0.31 µA a unit into b1 or b2, and the search cell adds half a unit.
 
@@ -158,6 +158,16 @@ too low for the bias block's output, which then passed 3 µA instead of 4 µA.
 Fix: the diode is 13 instances of the unit device, and diode and units are
 pfet_01v8_lvt, which puts the pin at 1.14 V. The bench then read 0.518 mV a
 code at tt and 0.513 to 0.546 mV over the four corners.
+
+3.8 Differential phase margin at ff, 85 C
+------------------------------------------
+
+The first run over the corners read 57 degrees of differential margin at ff,
+85 C, where the crossover reaches 84 MHz and the output pole comes closer.
+Fix: the nulling resistor went from about 600 Ω to about 1 kΩ, which moves
+the Miller zero into the left half-plane near 170 MHz. The loop bench then
+read 64 degrees at ff, 85 C and 72 to 84 degrees elsewhere, and the settle
+bench's error at 40 ns fell from 0.63 to 0.12 mV at ss, -40 C.
 
 4. Block notes
 ==============
