@@ -28,6 +28,10 @@ xh      en zero zero zero zero zero zero zero
 
 .control
 set num_threads=1
+
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) i(vdd)
 tran 1n 4.25u
 meas tran idd avg i(vdd) from=1u to=4.2u

@@ -27,6 +27,10 @@ ccmpn   cmpn 0 30f
 
 .control
 set num_threads=1
+
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
 save v(chop) v(dacp) v(dacn)
 tran 1n 2.45u
 let out = v(dacp) - v(dacn)

@@ -30,6 +30,10 @@ xh      vdd zero zero zero zero zero zero zero
 
 .control
 set num_threads=1
+
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
 save v(track) v(chop) v(cmpp) v(cmpn)
 tran 1n 9.65u uic
 let held = v(cmpp) - v(cmpn)

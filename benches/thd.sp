@@ -29,6 +29,10 @@ xh      en zero zero zero zero zero zero zero
 
 .control
 set num_threads=1
+
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
 tran 1n 15.6u
 let held = v(cmpp) - v(cmpn)

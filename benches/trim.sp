@@ -41,6 +41,10 @@ xh      en start load val4 val3 val2 val1 val0
 
 .control
 set num_threads=1
+
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 

@@ -36,10 +36,10 @@ xh      en zero zero zero zero zero zero zero
 .control
 set num_threads=1
 
-* With en low most nodes are held only by off devices, and the plain
-* operating point failed at ss, 85 C. A 1 Tohm shunt on every node lets it
-* converge and adds under 1 nA to the off current.
-option rshunt=1e12
+* KLU also lets the operating point converge where the default solver fell
+* back to a transient one
+option klu
+
 save v(track) v(chop) v(cmpp) v(cmpn) v(en) i(vdd)
 tran 1n 8.65u
 meas tran ioff avg i(vdd) from=0.3u to=1.1u
