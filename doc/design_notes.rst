@@ -169,6 +169,28 @@ the Miller zero into the left half-plane near 170 MHz. The loop bench then
 read 64 degrees at ff, 85 C and 72 to 84 degrees elsewhere, and the settle
 bench's error at 40 ns fell from 0.63 to 0.12 mV at ss, -40 C.
 
+3.9 Operating points that fell back to a transient one
+-------------------------------------------------------
+
+The first whole sign-off run found that the operating point of the function
+and thd benches, and of the wake bench with en low at ss, 85 C, converged
+only through ngspice's transient fallback, which the wake bench refuses. Cause:
+with the default sparse solver, gmin and source stepping both failed on the
+whole macro with its controller. Fix: the transient benches select KLU, with
+which dynamic gmin stepping converges at every corner tried (tt, ss 85 C and
+ff 85 C with en low, tt with en high).
+
+3.10 PRBS seed with a long run of zeros
+---------------------------------------
+
+From the all-ones state the PRBS gives 14 zeros, then sparse ones for about
+40 samples, so chop stayed straight for most of the first 4 µs. The function
+bench then saw almost no crossed samples, and the wake bench found no crossed
+sample in its reference window at three corners. Fix: the seed is the state
+786 steps past all ones (0x1243), after which chop alternates with runs of at
+most three from the first sample on. The logic bench checks the sequence from
+that seed.
+
 4. Block notes
 ==============
 
