@@ -106,10 +106,11 @@ xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=3
 xra2   za2   a2    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * power-down clamps
+* The PMOS gates a1 and a2 are left unclamped: clamped to vdd while b is held
+* low, the lvt floating pfet between them leaked 1 uA a side at ff, 85 C. They
+* follow b down instead, and the open power switch cuts the output pfets off.
 xmcb1  b1    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcb2  b2    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmca1  a1    enx   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmca2  a2    enx   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcn   vbn   enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcp   vbp   enx   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -218,12 +218,14 @@ module trim_search (
           end
         end
 
+        // As in the search, a sum of exactly zero reads as negative. Samples
+        // of the two chop states can straddle a code edge and cancel exactly.
         VERIFY_HIGH: begin
           phase <= IDLE;
           busy  <= 1'b0;
           done  <= 1'b1;
           half  <= CELL_OFF;
-          if (low_ok && (sum < 0) && live_ok && !saturated
+          if (low_ok && (sum <= 0) && live_ok && !saturated
               && !(!negative && beyond_limit)) begin
             trim <= to_code(result);
             ok   <= 1'b1;

@@ -405,6 +405,32 @@ module controller_tb;
     expect_trimmed(-7.4, "named", 1'b1);
   endtask
 
+  // An input resistor mismatch under the input common-mode current gives an
+  // offset part that reverses with chop. The two chop states then quantize
+  // apart, and the search resolves the mean only to within that part.
+  task automatic check_split();
+    real worst_mv;
+    real residual_mv;
+    bit  finished;
+    worst_mv = 0.0;
+    die.split_mv = 0.4;
+    for (int step = -30; step <= 30; step++) begin
+      real raw_mv;
+      raw_mv = real'(step) * 0.1;
+      trim_die(raw_mv, finished, residual_mv);
+      if (!finished || !trim_ok || residual_mv > 0.65 + TOLERANCE_MV || residual_mv < -0.65 - TOLERANCE_MV)
+        fail($sformatf("split: raw %.2f mV, done %b, ok %b, code %s, residual %.3f mV",
+                       raw_mv, trim_done, trim_ok, code_text(trim), residual_mv));
+      if (residual_mv > worst_mv)
+        worst_mv = residual_mv;
+      if (-residual_mv > worst_mv)
+        worst_mv = -residual_mv;
+    end
+    die.split_mv = 0.0;
+    $display("split: 61 dice from -3.0 to +3.0 mV with a 0.4 mV chop split, worst |residual| %.3f mV",
+             worst_mv);
+  endtask
+
   // en is dropped in the middle of each step: sign, bits 8 to 1, both verifies
   task automatic check_abort();
     int          drop_after [7] = '{9, 27, 45, 63, 81, 95, 105};
@@ -578,6 +604,7 @@ module controller_tb;
     phase_check = 1'b1;
     en          = 1'b1;
     check_named();
+    check_split();
     check_sweep();
 
     expect_failed(9.0, 5'b00010, "saturated");

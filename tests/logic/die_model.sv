@@ -30,6 +30,7 @@ module die_model (
   real            chain_gain    = 1.0;    // 0 for a dead chain
   real            trim_gain     = 1.0;    // trim DAC and search cell step error
   real            noise_mv      = 0.0;    // rms per sample
+  real            split_mv      = 0.0;    // offset part that reverses with chop
   longint unsigned noise_state  = 64'h2545_f491_4f6c_dd1d;
 
   // ---------------------------------------------------------------------------
@@ -67,7 +68,7 @@ module die_model (
     signed_trim = trim[4] ? -real'(trim[3:0]) : real'(trim[3:0]);
     search_cell = half[1] ? (half[0] ? CELL_MV : -CELL_MV) : 0.0;
     signal      = chop ? -input_mv : input_mv;
-    return chain_gain * (gain * signal + raw_offset_mv
+    return chain_gain * (gain * signal + raw_offset_mv + (chop ? -split_mv : split_mv)
                          + trim_gain * (search_cell - signed_trim * TRIM_STEP_MV))
            + noise_mv * gaussian();
   endfunction

@@ -25,7 +25,7 @@ A rising edge on trim_start while no trim runs saves the present code and starts
 | sign        | 0           | off                     | 16      | s = +1 if the sum is positive     |
 | bit 8 to 1  | s·(m + bit) | on, adds s·0.25 mV back | 16      | keep the bit if the sum reads s   |
 | verify low  | t − 1       | off                     | 8       | the sum must be positive          |
-| verify high | t + 1       | off                     | 8       | the sum must be negative          |
+| verify high | t + 1       | off                     | 8       | the sum must read negative        |
 
 At t = ±15 the missing verify code is replaced by t with the search cell shifting 0.25 mV further, and a sum that still reads s there marks the die as saturated. The bit-8 trial must move the sum, against the sign step, by 64 to 96 on the 2·code − 1023 scale (2 to 3 codes a sample). trim_ok is set when both verify sums pass, this live check passes and the die did not saturate. A failed trim, or en falling at any point, restores the saved code and ends with trim_done high and trim_ok low. trim_start and trim_load are ignored while trim_busy is high. trim_load loads trim_value at any other time, and rst_n clears the code.
 
