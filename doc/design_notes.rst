@@ -191,6 +191,47 @@ sample in its reference window at three corners. Fix: the seed is the state
 most three from the first sample on. The logic bench checks the sequence from
 that seed.
 
+3.11 Offset part that reverses with chop limits the trim
+---------------------------------------------------------
+
+The summing nodes sit 0.21 V above the 0.5 V input common mode, so each input
+resistor carries about 156 µA. A mismatch between the two input resistors,
+which sit ahead of the chopper, gives an output offset that changes sign with
+chop. On mismatch instance 7 (``make trim DIE=mc7``) the held samples of the
+two chop states differ by 1.09 mV, so d, half of it, is 0.54 mV. The switch
+block runs estimate its sigma at about 0.34 mV.
+
+The receiver's demodulation turns this part into a fixed offset of the signal,
+which no trim of the amplifier can remove, and the offset rows, which average
+16 samples of both chop states, see only the imbalance between the states.
+The trim suffers more. With no noise in the transient, the two states
+quantize to two codes, and a 16-sample sum reads zero whenever they straddle
+a code edge. The search reads a zero sum as negative, so its decisions move
+by d, and the trim leaves the mean offset near d plus the search's 0.25 mV.
+The controller's verify first failed on such a tie, because it required a
+strictly negative sum on its high side; it now reads a zero sum as negative,
+as the search does, and the logic bench holds a case with a 0.4 mV split
+(worst residual 0.60 mV). Mismatch instance 7 then trimmed with trim_ok high
+to code -2, and read 0.68, 0.76 and 0.65 mV at 27, -40 and 85 C.
+
+Not fixed yet. The planned fix removes the current at its source: a sink at
+each summing node, on the amplifier side of the chopper, that takes the
+input common-mode current out of the feedback resistors, so that the input
+resistors carry none and the summing nodes sit at the input common mode. Its
+own mismatch then gives an offset that does not reverse with chop, which the
+trim removes.
+
+3.12 Raw offset above its budget
+---------------------------------
+
+The whole sign-off run read an untrimmed offset sigma of 3.28 mV over the 10
+mismatch samples, against the 2 mV that the input pair's area was chosen for.
+The pair alone accounts for about 2 mV; the first-stage loads, the output
+stage and the chop-reversing resistor part (3.11) make up the rest. The
+largest sample, -6.19 mV, was trimmed (code -12), but at this sigma about 2% of
+dice would fall outside the ±7.5 mV trim range. Not fixed yet: the loads and
+the split of 3.11 are the first candidates.
+
 4. Block notes
 ==============
 

@@ -27,8 +27,11 @@ Table 1. Findings
      - Mid-rise stand-in with its edge at 0 V, 0.25 mV search cell against the
        trial, two-sided verify.
      - Covered: logic bench sweep of ±7.5 mV in 0.01 mV steps and the named
-       cases (tests/logic/controller_tb.sv). offset_trimmed_27 over 10 seeds
-       runs in CI.
+       cases (tests/logic/controller_tb.sv); offset_trimmed rows over 10 seeds
+       run in CI. Still open on transistors: an offset part that reverses
+       with chop splits the held samples of the two chop states, and the
+       noise-free search then resolves the mean only to within that split
+       (doc/design_notes.rst, 3.11).
    * - R2
      - Figures read through the quantizer are 0 or at least 1.56 mV.
      - major
@@ -48,7 +51,9 @@ Table 1. Findings
      - major
      - ibtrim is a Vgs/R current from the same res_high_po as the core.
      - Partly covered: bias block runs give ibtrim/gm within +0.8/-0.2% over
-       temperature at tt. The forced-code bench (goal ±3%) is pending.
+       temperature at tt, and the forced-code bench (benches/trimstep.sp)
+       reads 0.513 to 0.546 mV a code over the four corners. The ±3% goal at
+       tt over temperature is not entered yet (pending).
    * - R5
      - The SNDR budget ignored the offset that the trim leaves.
      - major
@@ -59,7 +64,7 @@ Table 1. Findings
      - blocker
      - Feedback pole at four times the crossover, raw sigma up to 2 mV, pair
        chosen by the first run.
-     - Covered at tt: loop bench (66 degrees differential). Corners pending.
+     - Covered: loop bench at every corner, crossover and margin printed.
    * - R7
      - A chopper at the pins distorts and chops the gain.
      - major

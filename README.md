@@ -27,28 +27,37 @@ through d_cosim and Verilator.
 
 ## 2. Results
 
-Table 1 lists the binding rows at the typical corner, as this version of the
-design meets them. Every figure below comes from the schematic (sky130A
-models, junction areas and estimated wire loads), from the named
-`signoff sim` run at tt_27C_1v80; none comes from an extracted layout yet,
-and the model is not built yet. The other corners, the mismatch rows and the
-rows that this table leaves out stand in `signoff/pending` with their
+Table 1 lists the specification's rows as the whole sign-off run,
+`signoff run signoff/ocavo_drive.toml` through `make check`, reads them on
+this version. Every figure comes from the schematic (sky130A models, junction
+areas and estimated wire loads); none comes from an extracted layout, because
+the amplifier is not drawn yet, and the model is not built yet. The corners
+are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
+and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples at tt.
+Rows that are not met, or not built, stand in `signoff/pending` with their
 reasons.
 
-Table 1. Results at tt, 27 °C, 1.8 V (schematic)
+Table 1. Results (schematic, whole sign-off run)
 
-| Row | Limit | Figure | Run |
-|-----|-------|--------|-----|
-| function_typical, demodulated sample error | ≤ 0.8 mV | RESULT_FUNCTION | `signoff sim signoff/ocavo_drive.toml function --corner tt_27C_1v80` |
-| active_current | ≤ 2.4 mA | RESULT_IDD | same run |
-| settle_40ns | ≤ 0.8 mV | RESULT_SETTLE | `signoff sim signoff/ocavo_drive.toml settle --corner tt_27C_1v80` |
-| settle_35ns (stretch) | ≤ 0.8 mV | RESULT_SETTLE35 | same run |
-| thd | ≤ -62 dBc | RESULT_THD | `signoff sim signoff/ocavo_drive.toml thd --corner tt_27C_1v80` |
-| wake | ≤ 0.8 mV | RESULT_WAKE | `signoff sim signoff/ocavo_drive.toml wake --corner tt_27C_1v80` |
-| powerdown_current | ≤ 2 µA | RESULT_OFF | same run |
-| startup | ≤ 0.8 mV | RESULT_STARTUP | `signoff sim signoff/ocavo_drive.toml startup --corner tt_27C_1v80` |
-| pm_differential | ≥ 60° | RESULT_PMD | `signoff sim signoff/ocavo_drive.toml loop --corner tt_27C_1v80` |
-| pm_common_mode | ≥ 45° | RESULT_PMC | same run |
+| Row | Limit | tt | Worst | Status |
+|-----|-------|----|-------|--------|
+| function_typical, demodulated sample error | ≤ 0.8 mV | 0.095 mV | | met |
+| function, every corner | ≤ 0.8 mV | 0.095 mV | 0.121 mV (ss, -40 °C) | met |
+| active_current | ≤ 2.4 mA | 1.47 mA | | met |
+| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, layout pending |
+| settle_35ns (stretch) | ≤ 0.8 mV | 0.105 mV | 0.889 mV (ss, -40 °C) | printed only |
+| thd | ≤ -62 dBc | -78.1 dBc | -78.1 dBc (tt) | met |
+| wake | ≤ 0.8 mV | 0.0035 mV | 0.0035 mV (tt) | met |
+| powerdown_current | ≤ 2 µA | 0.0007 µA | 0.050 µA (ff, 85 °C) | met |
+| startup | ≤ 0.8 mV | 0.0020 mV | 0.0027 mV (ss, -40 °C) | met |
+| pm_differential | ≥ 60° | 72.2° | 63.6° (ff, 85 °C) | met |
+| pm_common_mode | ≥ 45° | 54.7° | 51.4° (ff, 85 °C) | met |
+| offset_trimmed_27, _m40, _85 | ≤ 0.8 mV | | 0.945 mV (85 °C, sample 1); 2 of 10 samples over the limit | not met, see doc/design_notes.rst, 3.11 |
+| offset_untrimmed (sigma, reported) | | 3.28 mV sigma | | printed only |
+| sndr_model, model_agreement | | | | model not built |
+| logic_bench, logic_reset | 0 | 0, 0 | | met |
+| planted faults (tail mirror, start-up node, PRBS tap) | caught | | | all three caught |
+| flow rows | | | | flow not run yet |
 
 ## 3. Ports
 
@@ -117,17 +126,21 @@ Table 3 lists the sources.
 
 ## 7. Benches
 
-Table 4 lists the benches with the CPU time of one run at tt on one core, at
-the tolerances they keep (ngspice defaults, 1 ns maximum step).
+Table 4 lists the benches with the wall time of one run at tt on one core, at
+the tolerances they keep (ngspice defaults with KLU, 1 ns maximum step),
+measured with other runs sharing the machine's 8 cores. A whole sign-off runs
+the benches of every corner and mismatch sample in parallel and takes about an
+hour on 8 cores; the trim samples are the longest part.
 
 | Bench | Purpose | CPU |
 |-------|---------|-----|
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 1 µs; fit of gain, offset and delay, worst demodulated residual; supply current | CPU_FUNCTION |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | CPU_SETTLE |
-| thd | offset from 16 samples at rest, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | CPU_THD |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | CPU_WAKE |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | CPU_STARTUP |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | CPU_LOOP |
-| trim | controller trim at 27 °C, code reloaded at -40 and 85 °C, 16 held samples each; untrimmed offset and gain in both chop states | CPU_TRIM |
-| headroom | operating point of the macro with the inputs at common mode | a few seconds |
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 1 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 3.6 min |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 18 s |
+| thd | offset from 16 samples at rest, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 13 min |
+| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 4.2 min |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 5 min |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 45 s |
+| trim | controller trim at 27 °C, code reloaded at -40 and 85 °C, 16 held samples each; untrimmed offset and gain in both chop states | 13 min a sample |
+| headroom | operating point of the macro with the inputs at common mode (design run, no row) | a few seconds |
+| trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | a few seconds |
 | logic | the controller's self-checking bench and Icarus reset test | about 30 s |
