@@ -95,8 +95,10 @@ make sim
 make check
 ```
 
-`make trim DIE=mc7` runs the controller's trim on mismatch instance 7 at
-27 °C and then at -40 and 85 °C. `make gmid` writes the gm/ID tables that
+`make trim DIE=mc7` runs the controller's trim at 27 °C, and then the
+captured code at -40 and 85 °C, on the mismatch instance that seed 7 draws from
+the kit's tt_mm models (tools/die.py). Its draws are not those of the
+sign-off's sample 7, whose deck is laid out differently. `make gmid` writes the gm/ID tables that
 sized the devices to build/gmid.
 
 ## 5. Tools
