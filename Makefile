@@ -10,6 +10,7 @@ DIE      ?= mc7
 PYTHON   ?= python3
 
 export TMPDIR := /tmp
+export PIP_ROOT_USER_ACTION := ignore
 
 .PHONY: all setup sim check test signoff trim gmid logic-figures clean
 
