@@ -28,8 +28,9 @@ through d_cosim and Verilator.
 ## 2. Results
 
 Table 1 lists the specification's rows as the whole sign-off run,
-`signoff run signoff/ocavo_drive.toml` through `make check`, reads them on
-this version. Every figure comes from the schematic (sky130A models, junction
+`signoff run signoff/ocavo_drive.toml` through `make check` in a fresh clone,
+read them on commit 7c2ac3e; the run of commit 9b28e41, whose circuits and
+benches are the same, repeated every figure. Every figure comes from the schematic (sky130A models, junction
 areas and estimated wire loads); none comes from an extracted layout, because
 the amplifier is not drawn yet, and the model is not built yet. The corners
 are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
