@@ -8,19 +8,25 @@
 * Feedback network
 *-----------------------------------------------------------------------------
 
-* Rin and Rf are one unit each, of the same width and head, and differ only
-* in body length, so heads and sheet resistance track. Rin is Rf less the
-* 200 ohm source and the 53 ohm chopper gate at tt, which makes
-* R1 = Rin + Ron + source equal to Rf. The heads dominate the mismatch, so
-* one wide unit beats several narrow ones in series.
-.param unit_width = 5.73                        $ ratio sigma about 0.37 % between sides
-.param rf_length  = 26.96                       $ 1600 ohm at tt
-.param rin_length = 22.50                       $ 1347 ohm at tt
+* Rf is one strip and Rin three strips in parallel, all 10 um wide, so the
+* sheet, the width bias and the heads track. Rin is Rf less the 200 ohm
+* source and the 53 ohm chopper gate at tt, which makes R1 = Rin + Ron +
+* source equal to Rf.
+* Each input resistor carries about 130 uA of common-mode current ahead of
+* the chopper, so its mismatch gives an offset part that reverses with
+* chop. Three wide strips hold that part near 0.09 mV sigma.
+.param strip_width = 10
+.param rf_length   = 47.93                      $ 1600 ohm at tt, 1.6 ohm sigma
+.param rin_length  = 123.03                     $ 4041 ohm a strip, 1347 ohm for three, 0.47 ohm sigma
 
-xrinp  inp   ap  vss  sky130_fd_pr__res_high_po  w={unit_width}  l={rin_length}
-xrinn  inn   an  vss  sky130_fd_pr__res_high_po  w={unit_width}  l={rin_length}
-xrfp   outp  sp  vss  sky130_fd_pr__res_high_po  w={unit_width}  l={rf_length}
-xrfn   outn  sn  vss  sky130_fd_pr__res_high_po  w={unit_width}  l={rf_length}
+xrinp1 inp   ap  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrinp2 inp   ap  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrinp3 inp   ap  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrinn1 inn   an  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrinn2 inn   an  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrinn3 inn   an  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rin_length}
+xrfp   outp  sp  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rf_length}
+xrfn   outn  sn  vss  sky130_fd_pr__res_high_po  w={strip_width}  l={rf_length}
 
 *-----------------------------------------------------------------------------
 * Sampling capacitors
