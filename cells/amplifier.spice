@@ -60,14 +60,15 @@ xm2b   b2    sn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17
 xm2c   b2    sn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xm2d   b2    sn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* first-stage loads, 120 uA each, gate from the cmfb
-* L 1 um at gm/ID 10 keeps their offset share well under the pair's
+* first-stage loads, 120 uA a side, gate from the cmfb
+* The loads mismatch straight into the first-stage outputs. L 4 um at gm/ID 7
+* cuts their share of the raw offset from 1.9 to about 0.7 mV.
 * No load is fixed: if the outputs ever rise far enough to starve the input
 * pair, the cmfb can then turn every load off and pull them back.
-xml1a  b1    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xml1b  b1    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xml2a  b2    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xml2b  b2    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xml1a  b1    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml1b  b1    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml2a  b2    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml2b  b2    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *-----------------------------------------------------------------------------
 * class-AB output
@@ -81,28 +82,37 @@ xmrp   vbp   nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 a
 xdp1   vbp   vbp   pmid  pmid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the floating pfet
 xdp2   pmid  pmid  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 ad=1.653 as=1.653 pd=11.98 ps=11.98 $ 1/35 of the output pfet
 
+* feed reference, 20 uA from two copies of the nmid diode
+* The feeds mismatch straight into the first-stage outputs, so they are long
+* and run at gm/ID 6. They take their own diode of the same size, because a
+* long copy of the short ibamp diode carried a third of the current.
+xmfs1  fref  nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 as=0.415 pd=3.44 ps=3.44
+xmfs2  fref  nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 as=0.415 pd=3.44 ps=3.44
+xmfd   fref  fref  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfu   fref  enx   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ feeds off in power-down
+
 * power switch in the output pfet sources
 * lvt output pfets leak about 0.2 uA/um at ff 85 C; the stacked svt switch blocks it in power-down
 xmsw   vsw   enb   vdd   vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=60.9 as=60.9 pd=417.69 ps=417.69
 
 * side 1 drives outn
-xma1   a1    ibamp vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 20 uA into the floating pair
+xma1   a1    fref  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 20 uA into the floating pair
 xmfn1  a1    vbn   b1    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp1  b1    vbp   a1    a1  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmon1  outn  b1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19      $ 350 uA at gm/ID 12
 xmop1  outn  a1    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09 $ 350 uA at gm/ID 11
 xcb1   outn  zb1   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5                                              $ 1.2 pF on the nfet gate only, GBW near 150 MHz
-xrb1   zb1   b1    vss sky130_fd_pr__res_high_po w=1.41 l=3                                           $ about 1 k, puts the zero in the left half-plane near 170 MHz
+xrb1   zb1   b1    vss sky130_fd_pr__res_high_po w=1.41 l=3.6                                           $ about 1.2 k, zero in the left half-plane near 140 MHz
 xra1   za1   a1    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * side 2 drives outp
-xma2   a2    ibamp vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma2   a2    fref  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfn2  a2    vbn   b2    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp2  b2    vbp   a2    a2  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmon2  outp  b2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19
 xmop2  outp  a2    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
 xcb2   outp  zb2   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 xra2   za2   a2    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * power-down clamps

@@ -17,23 +17,24 @@ xrsn   outn  sense vss  sky130_fd_pr__res_high_po w=0.35 l=44
 xcsp   outp  sense sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcsn   outn  sense sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* The sense node is also tied to vcm, which halves the common-mode loop gain
-* for phase margin. No DC current flows into vcm while the outputs sit there.
-xrsv   sense vcm   vss  sky130_fd_pr__res_high_po w=0.35 l=22
-xcsv   sense vcm   sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* The sense node is also tied to vcm, which cuts the common-mode loop gain
+* to a third for phase margin. The tie's capacitor, with the error amplifier's
+* gate, keeps the same third at high frequency. No DC current flows into vcm
+* while the outputs sit there.
+xrsv   sense vcm   vss  sky130_fd_pr__res_high_po w=0.35 l=11
+xcsv   sense vcm   sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 
 * bias input, 10 uA sunk by the bias block
 xmbd   ibcm  ibcm  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbu   ibcm  enx   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmt1   tail  ibcm  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ 20 uA tail
-xmt2   tail  ibcm  vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmt1   tail  ibcm  vdd   vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=9 ad=6.5 as=6.5 pd=54 ps=54      $ 90 uA tail, so the cmc diodes keep the load gate pole near 60 MHz
 
 * error amplifier
 * sense above vcm starves the cmc diode, which lowers the first-stage loads and the outputs
-xm1    cmc   sense tail  tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14
-xm2    dref  vcm   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmd1   cmc   cmc   vss   vss sky130_fd_pr__nfet_01v8 w=2.08 l=1 ad=0.603 as=0.603 pd=4.74 ps=4.74   $ 1/6 of the controlled half of a load
-xmd2   dref  dref  vss   vss sky130_fd_pr__nfet_01v8 w=2.08 l=1 ad=0.603 as=0.603 pd=4.74 ps=4.74
+xm1    cmc   sense tail  tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=5.8 as=5.8 pd=44 ps=44 $ wide for the tail's headroom at ss, -40 C
+xm2    dref  vcm   tail  tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=5.8 as=5.8 pd=44 ps=44
+xmd1   cmc   cmc   vss   vss sky130_fd_pr__nfet_01v8 w=5.7 l=4 ad=1.65 as=1.65 pd=12.5 ps=12.5   $ same length as the loads, sized so that each diode takes half the tail
+xmd2   dref  dref  vss   vss sky130_fd_pr__nfet_01v8 w=5.7 l=4 ad=1.65 as=1.65 pd=12.5 ps=12.5
 xmcl   cmc   enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ loads off in power-down
 
 * wire estimates
