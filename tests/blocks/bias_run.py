@@ -10,17 +10,10 @@ import resource
 import subprocess
 import sys
 
+import corners
+
 HERE = pathlib.Path(__file__).resolve().parent
 CELL = HERE.parent.parent / "cells" / "bias.spice"
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
-
-# name, process, temperature, supply, resistor and capacitor corner
-CORNERS = {
-    "tt_27C_1v80":  ("tt", 27,  1.80, "nom",  "nom"),
-    "ss_m40C_1v71": ("ss", -40, 1.71, "high", "high"),
-    "ss_85C_1v71":  ("ss", 85,  1.71, "high", "high"),
-    "ff_85C_1v89":  ("ff", 85,  1.89, "low",  "low"),
-}
 
 # printed figures end in a unit
 UNITS = r"_(ua|na|ns|us|pct)$"
@@ -29,17 +22,18 @@ UNITS = r"_(ua|na|ns|us|pct)$"
 PRESET = r"meas tran (up|rp)_(hi|lo)_[act] .* failed"
 
 
-def prepare(deck, corner, folder):
-    process, temp, vsup, res, cap = CORNERS[corner]
+def prepare(deck, name, corner, folder):
+    process, temp, vsup, res, cap = corner
+    kit = corners.kit()
     text = (HERE / deck).read_text()
-    lib = (f".lib {KIT}/sky130.lib.spice {process}\n"
-           f".include {KIT}/continuous/parameters_res_{res}.spice\n"
-           f".include {KIT}/continuous/parameters_cap_{cap}.spice")
+    lib = (f".lib {kit}/sky130.lib.spice {process}\n"
+           f".include {kit}/continuous/parameters_res_{res}.spice\n"
+           f".include {kit}/continuous/parameters_cap_{cap}.spice")
     text = re.sub(r"^\.lib .*$", lambda m: lib, text, count=1, flags=re.M)
     text = re.sub(r"^\.include .*bias\.spice$", f".include {CELL}", text, flags=re.M)
     text = re.sub(r"^\.param vsup\s*=.*$", f".param vsup = {vsup}", text, flags=re.M)
     text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
-    path = folder / f"{pathlib.Path(deck).stem}_{corner}.sp"
+    path = folder / f"{pathlib.Path(deck).stem}_{name}.sp"
     path.write_text(text)
     return path
 
@@ -59,25 +53,31 @@ def run(path):
     failed = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"failed|singular|timestep too small|no convergence", line, re.I)
               and not re.search(PRESET, line)]
+    if result.returncode:
+        failed.append(f"ngspice exited with {result.returncode}")
+    if not figures:
+        failed.append("the deck printed no figure")
     return figures, cpu, failed
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("decks", nargs="+")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", default=None)
+    parser.add_argument("--config", default=None, help="take the corners from a signoff configuration")
     parser.add_argument("--folder", default="/tmp/bias/run")
     args = parser.parse_args()
+    table = corners.select(args.corners, args.config)
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     status = 0
     for deck in args.decks:
-        for corner in args.corners.split(","):
-            figures, cpu, failed = run(prepare(deck, corner, folder))
-            print(f"# {deck} {corner} cpu_s = {cpu:.1f}")
-            for name, value in figures.items():
-                print(f"{name:24s} {value}")
+        for name, corner in table.items():
+            figures, cpu, failed = run(prepare(deck, name, corner, folder))
+            print(f"# {deck} {name} cpu_s = {cpu:.1f}")
+            for figure, value in figures.items():
+                print(f"{name:14s} {figure:24s} = {value}")
             for line in failed:
                 print(f"! {line}")
                 status = 1

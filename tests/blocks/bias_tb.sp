@@ -3,7 +3,7 @@ bias block testbench: start-up, power-down and output currents
 * bias_tb.sp  Bias start-up, power-down and output currents
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/bias.spice
 .param vsup = 1.8
 .temp 27

@@ -3,7 +3,7 @@ chopper block testbench: capacitance at a summing node
 * chopper_cap.sp  Chopper capacitance at a summing node
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/chopper.spice
 .param supply = 1.8
 .temp 27

@@ -3,7 +3,7 @@ chopper block testbench: resistance difference between chop states
 * chopper_mismatch.sp  Chopper resistance difference between chop states
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/chopper.spice
 .param supply = 1.8
 .temp 27

@@ -3,7 +3,7 @@ chopper block testbench: gate resistance over the summing-node range
 * chopper_ron.sp  Chopper gate resistance over the summing-node range
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/chopper.spice
 .param supply = 1.8
 .temp 27

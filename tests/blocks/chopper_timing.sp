@@ -3,7 +3,7 @@ chopper block testbench: break-before-make gap, delay, kick and supply
 * chopper_timing.sp  Chopper break-before-make gap and switching delay
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/chopper.spice
 .param supply = 1.8
 .temp 27

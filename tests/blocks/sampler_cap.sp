@@ -3,7 +3,7 @@ sampler block testbench: load on the amplifier outputs
 * sampler_cap.sp  Sampler load on the amplifier outputs
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/sampler.spice
 .param supply = 1.8
 .temp 27

@@ -3,7 +3,7 @@ sampler block testbench: feedback network values and ratio mismatch
 * sampler_resistors.sp  Feedback network values and ratio mismatch
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/sampler.spice
 .param supply = 1.8
 .temp 27

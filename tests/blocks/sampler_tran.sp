@@ -3,7 +3,7 @@ sampler block testbench: phases, held charge and supply current
 * sampler_tran.sp  Sampler phases, held charge and supply current
 *-----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/sampler.spice
 .include ../../cells/chopper.spice
 .param supply = 1.8
