@@ -17,6 +17,7 @@ export PIP_ROOT_USER_ACTION := ignore
 all: setup ctl
 
 include mk/logic.mk
+include mk/crossed.mk
 
 # -----------------------------------------------------------------------------
 # Set-up
