@@ -146,17 +146,21 @@ ff       0.20        0.20       0.80
 7. Testbenches
 ==============
 
-Both decks carry the tt model call and run at other corners through
-bias_run.py, which rewrites the model, supply and temperature lines in a run
-folder (``python3 tests/blocks/bias_run.py bias_tb.sp bias_temp.sp --folder
-/tmp/bias/run``). The CPU time of one run on one core is listed below.
+Both decks call the tt models from ``$PDK_ROOT`` and run as they are from
+any shell in which PDK_ROOT is set. bias_run.py runs them at other corners by
+rewriting the model, supply and temperature lines in a run folder
+(``python3 tests/blocks/bias_run.py bias_tb.sp bias_temp.sp --folder
+/tmp/bias/run``). It takes the locked corners unless ``--config`` names a
+configuration whose corners it should use instead, as ``make crossed`` does
+with tests/crossed/crossed.toml (doc/crossed_corners.rst). The CPU time of one
+run on one core is listed below.
 
-=============  ===================================================  ===========
-Deck           Content                                              CPU (s)
-=============  ===================================================  ===========
-bias_tb.sp     14 us transient with ramp, en low and en high        15 to 18
-bias_temp.sp   dc sweep of temperature, dc sweeps of vdd at 3 temps 11 to 12
-=============  ===================================================  ===========
+=============  ======================================================  ===========
+Deck           Content                                                 CPU (s)
+=============  ======================================================  ===========
+bias_tb.sp     14 us transient with ramp, en low and en high           15 to 18
+bias_temp.sp   dc sweep of temperature, dc sweeps of vdd at 3 temps    11 to 12
+=============  ======================================================  ===========
 
 bias_tb.sp uses gear integration. With the default trapezoidal method the
 ammeter currents ring for microseconds after each en edge while the node

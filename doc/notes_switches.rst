@@ -166,11 +166,14 @@ sides by 0.35 % sigma, so a 50 mV input common-mode shift moves the output by
 4. Testbenches
 ==============
 
-Every deck carries the tt model call and runs at the other corners through
-switch_corners.py, which rewrites the model, supply and temperature lines in a
-run folder (``python3 tests/blocks/switch_corners.py tests/blocks/sampler_ron.sp
---workdir /tmp/switch``). The two mismatch decks run at tt only. The CPU time
-of one run on one core is given below.
+Every deck calls the tt models from ``$PDK_ROOT`` and runs as it is from any
+shell in which PDK_ROOT is set. switch_corners.py runs a deck at the other
+corners by rewriting the model, supply and temperature lines in a run folder
+(``python3 tests/blocks/switch_corners.py tests/blocks/sampler_ron.sp
+--workdir /tmp/switch``), and ``--config`` takes the corners of a
+configuration in place of the locked ones (doc/crossed_corners.rst). The two
+mismatch decks run at tt only. The CPU time of one run on one core is given
+below.
 
 =====================  ======================================================  ========
 Deck                   Content                                                 CPU (s)

@@ -52,5 +52,5 @@ crossed-runs: $(CROSSED_RUNS)
 
 crossed: all
 	-$(MAKE) -k -j$(CROSSED_JOBS) crossed-runs
-	$(PYTHON) tests/crossed/summary.py --limits signoff/ocavo_drive.limits.toml \
+	@$(PYTHON) tests/crossed/summary.py --limits signoff/ocavo_drive.limits.toml \
 	  --out $(CROSSED_DIR)/summary.txt $(CROSSED_RUNS)

@@ -100,7 +100,9 @@ make check
 captured code at -40 and 85 °C, on the mismatch instance that seed 7 draws from
 the kit's tt_mm models (tools/die.py). Its draws are not those of the
 sign-off's sample 7, whose deck is laid out differently. `make gmid` writes the gm/ID tables that
-sized the devices to build/gmid.
+sized the devices to build/gmid. `make crossed` runs the block decks and the
+loop, settle, headroom, wake and startup benches at crossed corners outside
+CI, and writes build/crossed/summary.txt (doc/crossed_corners.rst).
 
 ## 5. Tools
 
@@ -123,9 +125,9 @@ Table 3 lists the sources.
 | benches/ | ngspice decks of the sign-off benches, and harness.spice (clock, controller and SAR stand-in) |
 | ocavo/ | measurements of the bench records (measure.py) and the figures printed after each run (post.py) |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks) |
+| tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed) |
 | tools/ | gm/ID tables (gmid.py) and single-die runs (die.py) |
-| doc/ | design notes, design review, block notes |
+| doc/ | design notes, design review, block notes, crossed corners |
 
 ## 7. Benches
 
