@@ -77,10 +77,10 @@ xml2b  b2    cmc   vss   vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=
 * reference stacks, 10 uA each
 xmrn   vbn   ibamp vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdn1   vbn   vbn   nmid  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches the floating nfet
-xdn2   nmid  nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ 1/35 of the output nfet
+xdn2   nmid  nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ 1/52 of the output nfet
 xmrp   vbp   nmid  vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.43 l=0.5 ad=0.415 as=0.415 pd=3.44 ps=3.44
 xdp1   vbp   vbp   pmid  pmid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the floating pfet
-xdp2   pmid  pmid  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 ad=1.653 as=1.653 pd=11.98 ps=11.98 $ 1/35 of the output pfet
+xdp2   pmid  pmid  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 ad=1.653 as=1.653 pd=11.98 ps=11.98 $ 1/52 of the output pfet
 
 * feed reference, 20 uA from two copies of the nmid diode
 * The feeds mismatch straight into the first-stage outputs, so they are long
@@ -99,8 +99,8 @@ xmsw   vsw   enb   vdd   vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=20 ad=60.9 
 xma1   a1    fref  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 20 uA into the floating pair
 xmfn1  a1    vbn   b1    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp1  b1    vbp   a1    a1  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmon1  outn  b1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19      $ 350 uA at gm/ID 12
-xmop1  outn  a1    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09 $ 350 uA at gm/ID 11
+xmon1  outn  b1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=86 ps=86      $ 520 uA at gm/ID 12, output pole clear of the crossover with low passives at ss, 85 C
+xmop1  outn  a1    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=45.2 as=45.2 pd=320 ps=320 $ 520 uA
 xcb1   outn  zb1   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5                                              $ 1.2 pF on the nfet gate only, GBW near 150 MHz
 xrb1   zb1   b1    vss sky130_fd_pr__res_high_po w=1.41 l=3.6                                           $ about 1.2 k, zero in the left half-plane near 140 MHz
 xra1   za1   a1    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
@@ -109,8 +109,8 @@ xra1   za1   a1    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 xma2   a2    fref  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfn2  a2    vbn   b2    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp2  b2    vbp   a2    a2  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmon2  outp  b2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19
-xmop2  outp  a2    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+xmon2  outp  b2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=86 ps=86
+xmop2  outp  a2    vsw   vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=45.2 as=45.2 pd=320 ps=320
 xcb2   outp  zb2   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 xrb2   zb2   b2    vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 xra2   za2   a2    vss sky130_fd_pr__res_high_po w=1.41 l=1.5
