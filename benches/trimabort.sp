@@ -38,20 +38,20 @@ save v(busy) v(done) v(ok) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 7u
 
 * the code and status before the drop and after it
-meas tran busy_before find v(busy) at=5.4u
-meas tran busy_after  find v(busy) at=6.9u
-meas tran done_after  find v(done) at=6.9u
-meas tran ok_after    find v(ok)   at=6.9u
+meas tran level_busy_before find v(busy) at=5.4u
+meas tran level_busy_after  find v(busy) at=6.9u
+meas tran level_done_after  find v(done) at=6.9u
+meas tran level_ok_after    find v(ok)   at=6.9u
 meas tran b4 find v(trim4) at=6.9u
 meas tran b3 find v(trim3) at=6.9u
 meas tran b2 find v(trim2) at=6.9u
 meas tran b1 find v(trim1) at=6.9u
 meas tran b0 find v(trim0) at=6.9u
 let code_after = (1 - 2 * (b4 gt 0.9)) * (8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9))
-let busy_before_bit = busy_before gt 0.9
-let busy_after_bit = busy_after gt 0.9
-let done_after_bit = done_after gt 0.9
-let ok_after_bit = ok_after gt 0.9
+let busy_before_bit = level_busy_before gt 0.9
+let busy_after_bit = level_busy_after gt 0.9
+let done_after_bit = level_done_after gt 0.9
+let ok_after_bit = level_ok_after gt 0.9
 echo "busy_before = $&busy_before_bit"
 echo "busy_after = $&busy_after_bit"
 echo "done_after = $&done_after_bit"

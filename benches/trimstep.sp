@@ -1,4 +1,4 @@
-* trimstep  Output offset against forced trim codes, operating point
+* trimstep  Output offset against forced trim codes over temperature
 
 .include $ROOT/cells/ocavo_drive.spice
 
@@ -28,41 +28,58 @@ ccmpn   cmpn 0 30f
 .control
 set num_threads=1
 
-* each analysis makes a new plot, so results carry over as variables
-op
-let d = v(xdut.outp) - v(xdut.outn)
-set base = $&d
-echo "ibtrim_pin_v = $&v(xdut.ibtrim)"
+* Each analysis makes a new plot, so results carry over as variables. The
+* step is the output move a code, positive where the code lowers the held
+* voltage as it should. The temperature is set after each reset, which
+* restores the run's own.
+foreach temperature -40 27 85
+  set label = $temperature
+  if $temperature < 0
+    set label = m40
+  end
 
-alterparam t3=1
-reset
-op
-let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 8
-echo "step_p8_mv = $&d"
+  alterparam t4=0
+  alterparam t3=0
+  alterparam t2=0
+  alterparam t1=0
+  alterparam t0=0
+  reset
+  option temp=$temperature
+  op
+  let d = v(xdut.outp) - v(xdut.outn)
+  set base = $&d
 
-alterparam t4=1
-reset
-op
-let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / -8
-echo "step_m8_mv = $&d"
+  alterparam t3=1
+  reset
+  option temp=$temperature
+  op
+  let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 8
+  echo "step_p8_{$label}_mv = $&d"
 
-alterparam t4=0
-alterparam t2=1
-alterparam t1=1
-alterparam t0=1
-reset
-op
-let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 15
-echo "step_p15_mv = $&d"
+  alterparam t4=1
+  reset
+  option temp=$temperature
+  op
+  let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 8
+  let d = -d
+  echo "step_m8_{$label}_mv = $&d"
 
-alterparam t3=0
-alterparam t2=0
-alterparam t1=0
-alterparam t0=0
-alterparam h1=1
-reset
-op
-let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000
-echo "half_mv = $&d"
+  alterparam t2=1
+  alterparam t1=1
+  alterparam t0=1
+  reset
+  option temp=$temperature
+  op
+  let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 15
+  let d = -d
+  echo "step_m15_{$label}_mv = $&d"
+
+  alterparam t4=0
+  reset
+  option temp=$temperature
+  op
+  let d = (v(xdut.outp) - v(xdut.outn) - $base) * 1000 / 15
+  echo "step_p15_{$label}_mv = $&d"
+end
 .endc
 .end

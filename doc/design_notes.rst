@@ -23,50 +23,54 @@ twice at a noise gain of 2. At 100 µA a side it runs at gm/ID 12 at tt, so
 gm1 is 1.2 mS and its gate capacitance about 0.8 pF a side.
 
 R1 = Rin + Ron + 200 Ω and R2 = Rf are 1.6 kΩ, so R1‖R2 is 800 Ω. With the
-chopper's 0.15 pF the feedback pole is near 1/(2π·800 Ω·1 pF) = 200 MHz, four
-times a 50 MHz crossover. The resistors are two series units of 2.85 µm wide
-res_high_po a side (sampler).
+chopper's 0.15 pF and the input resistors' own 0.2 pF the feedback pole sits
+near 150 MHz, about twice the crossover at ff, 85 C. Rf is one res_high_po
+strip 10 µm wide and Rin three such strips in parallel, so the sheet, the
+width bias and the heads track between them (sampler, section 3.11).
 
 The input common mode is 0.5 V, so the summing nodes sit at (0.5 + 0.9)/2 =
 0.7 V. Table 1 gives the operating point that the headroom bench (benches/
 headroom.sp) printed for the schematic with the inputs at common mode
-(``signoff sim signoff/ocavo_drive.toml headroom --corner CORNER``).
+(``signoff sim signoff/ocavo_drive.toml headroom --corner CORNER``) on the
+design of this section's last change (commit "Output stage at 520 uA").
 
 Table 1. Operating point, schematic
 
 ============  ===========  ===========  ============  ============
 Figure        ss -40 C     tt 27 C      ss 85 C       ff 85 C
 ============  ===========  ===========  ============  ============
-Tail Vsd      275 mV       526 mV       450 mV        754 mV
-Pair Vsg      727 mV       562 mV       543 mV        423 mV
-Summing CM    0.708 V      0.712 V      0.717 V       0.712 V
-Output CM     0.919 V      0.925 V      0.935 V       0.922 V
-Floating Vds  379 mV       634 mV       552 mV        826 mV
+Tail Vsd      282 mV       528 mV       456 mV        741 mV
+Pair Vsg      727 mV       562 mV       544 mV        423 mV
+Summing CM    0.701 V      0.709 V      0.711 V       0.726 V
+Output CM     0.905 V      0.919 V      0.923 V       0.948 V
+Floating Vds  377 mV       636 mV       551 mV        830 mV
+Supply (op)   1.13 mA      1.88 mA      1.66 mA       2.94 mA
 ============  ===========  ===========  ============  ============
 
 At ss, -40 C and 1.71 V the tail (pfet_01v8, 100 µm by 0.5 µm, about 130 µA
 there) runs near gm/ID 15, which puts its saturation voltage near 0.13 V, so
-it keeps about 145 mV to spare against the 100 mV that the plan asks for.
+it keeps about 150 mV to spare against the 100 mV that the plan asks for.
 
 2. Amplifier
 ============
 
-The first stage is the lvt PMOS pair on NMOS loads (nfet_01v8, 25 µm by 1 µm a
-side), all of whose current is set by the cmfb through cmc. Each first-stage
-output (b1, b2) is the gate of an nfet_01v8_lvt output device and, through a
-Monticelli floating pair, of a pfet_01v8_lvt output device. The floating pair
-is one nfet_01v8_lvt and one pfet_01v8_lvt, each matched to a diode of a
-two-diode reference stack: nfet_01v8_lvt diodes for the NMOS loop and
-pfet_01v8_lvt diodes for the PMOS loop, since a translinear loop that reaches
-a PMOS gate from vdd needs PMOS diodes. Each output device carries 35 times its
-stack's current, 350 µA at tt.
+The first stage is the lvt PMOS pair on NMOS loads (nfet_01v8, two 8 µm by
+4 µm devices a side), all of whose current is set by the cmfb through cmc.
+Each first-stage output (b1, b2) is the gate of an nfet_01v8_lvt output
+device and, through a Monticelli floating pair, of a pfet_01v8_lvt output
+device. The floating pair is one nfet_01v8_lvt and one pfet_01v8_lvt, each
+matched to a diode of a two-diode reference stack: nfet_01v8_lvt diodes for
+the NMOS loop and pfet_01v8_lvt diodes for the PMOS loop, since a translinear
+loop that reaches a PMOS gate from vdd needs PMOS diodes. Each output device
+carries 52 times its stack's current, 520 µA at tt. The 20 µA feeds of the
+floating pairs are pfet_01v8 devices 10 µm by 2 µm on a diode of their own.
 
 The lvt output PMOS leaks about 0.2 µA/µm at ff, 85 C with its gate at vdd. A
 standard-Vt PMOS switch in its source, off in power-down, stacks with it and
 cuts the leakage to picoamperes.
 
-A 1.2 pF Miller capacitor with a nulling resistor of about 1 kΩ goes from each output
-to the NMOS gate node. The trim DAC steers binary-weighted PMOS sources of
+A 1.2 pF Miller capacitor with a nulling resistor of about 1.2 kΩ goes from
+each output to the NMOS gate node. The trim DAC steers binary-weighted PMOS sources of
 about 0.31 µA a unit into b1 or b2, and the search cell adds half a unit.
 
 3. Design failures
@@ -214,23 +218,117 @@ as the search does, and the logic bench holds a case with a 0.4 mV split
 (worst residual 0.60 mV). Mismatch instance 7 then trimmed with trim_ok high
 to code -2, and read 0.68, 0.76 and 0.65 mV at 27, -40 and 85 C.
 
-Not fixed yet. The planned fix removes the current at its source: a sink at
-each summing node, on the amplifier side of the chopper, that takes the
-input common-mode current out of the feedback resistors, so that the input
-resistors carry none and the summing nodes sit at the input common mode. Its
-own mismatch then gives an offset that does not reverse with chop, which the
-trim removes.
+Fix. Two fixes were weighed (the review's findings F1 to F5 in
+doc/design_review.rst). A sink at each summing node, taking the feedback
+resistors' common-mode current so that the input resistors carry none,
+doubles the feedback resistors' current and their offset term, adds a third
+or more to the noise power, drifts with temperature and needs large devices
+that cost margin and wake time. A wider input resistor of the same value
+lowers d alone, at no cost in current, noise, drift or wake, and was chosen.
+Its price is about 0.2 pF more on each summing node, which moved the
+differential margin at ff, 85 C from 63.6 to 61.2 degrees before the output
+stage was strengthened (3.16).
+
+Each input resistor is three res_high_po strips of 10 µm by 123 µm in
+parallel. With the kit's combined mismatch model (0.0206/√(w·l) on the body,
+0.063/√w on the head) a side then differs by about 0.47 Ω sigma, against
+about 2.8 Ω for the former single 5.73 µm strip. The feedback resistor is one
+strip of the same width, 48 µm long. It carries the same current after the
+chopper, so its mismatch gives an offset that does not reverse with chop and
+that the trim removes. Its 1.6 Ω sigma keeps that part near 0.3 mV and the
+offset moved by a 50 mV input common-mode shift near 0.08 mV sigma.
+
+The static bench (benches/static.sp, operating points in both chop states)
+read d at 0.47 mV sigma over 40 samples at tt before the change and 0.09 mV
+sigma, worst 0.21 mV, over 100 samples after it (``make mismatch``,
+doc/mismatch.rst). These are schematic figures without the switches' charge
+injection. The trim bench prints d for every sample at every temperature,
+held by the project goal of 0.3 mV.
 
 3.12 Raw offset above its budget
 ---------------------------------
 
 The whole sign-off run read an untrimmed offset sigma of 3.28 mV over the 10
 mismatch samples, against the 2 mV that the input pair's area was chosen for.
-The pair alone accounts for about 2 mV; the first-stage loads, the output
-stage and the chop-reversing resistor part (3.11) make up the rest. The
-largest sample, -6.19 mV, was trimmed (code -12), but at this sigma about 2% of
-dice would fall outside the ±7.5 mV trim range. Not fixed yet: the loads and
-the split of 3.11 are the first candidates.
+At this sigma about 2% of dice would fall outside the ±7.5 mV trim range. The
+shares worked by hand were the pair 1.99 mV, the first-stage loads 1.90 mV
+and the class-AB feed sources 1.23 mV, all macro-referred. The loads and the
+feeds sit off the summing nodes, so they can grow without cost in margin.
+
+Fix. The feeds went from 10 µm by 0.5 µm at gm/ID 10.6 to 10 µm by 2 µm at
+gm/ID 6, on a diode of the same size of their own (3.15). The loads went
+from two 12.5 µm by 1 µm devices a side at gm/ID 10 to two 8 µm by 4 µm
+devices at gm/ID 7. The static bench on the same 40 seeds read a sigma of
+2.59 mV before, 2.26 mV with the new feeds and 1.92 mV with the new loads too.
+With the pair made 16 times larger at the same W/L in a diagnostic run, the
+rest read 0.76 mV, so the pair now dominates. Over 100 samples the finished
+design reads 1.84 mV sigma, no sample outside ±7.5 mV (doc/mismatch.rst). The
+first 10 samples, the sign-off's, read 2.23 mV on the same bench, because
+samples 1 and 4 draw large pair offsets (3.7 and -3.4 mV). The longer loads
+slowed the common-mode loop (3.13).
+
+3.13 Longer loads collapsed the common-mode margin
+--------------------------------------------------
+
+With the loads 4 µm long and the cmfb unchanged (20 µA tail, diodes 1 µm
+long), the loop bench read 22 to 32 degrees of common-mode margin. Cause: the
+loads' gate capacitance on cmc grew four to six times, while the diode that
+drives cmc kept its 10 µA, so the pole at cmc fell from about 80 MHz to near
+the common-mode crossover. Fix: the cmfb tail is 90 µA and its diodes are 4
+µm long like the loads and sized so that each takes half the tail. The
+sense node's tie to vcm now takes two thirds of the sense, with a capacitor
+that keeps that ratio at high frequency, which lowers the common-mode
+crossover. The loop bench then read 61 to 78 degrees common-mode at the
+locked corners.
+
+3.14 Output common mode off by 160 mV
+--------------------------------------
+
+The first 90 µA cmfb put the output common mode at 0.74 V at ff, 85 C and
+0.83 V at tt. Cause: the error amplifier balances only when the cmc diode
+takes exactly half its tail. The diodes were sized for the nominal 45 µA, but
+the loads needed 45.6 µA from a tail that gave 81 µA at tt, and the imbalance
+reached the sense input as an offset that the two-thirds tie to vcm then
+tripled. Fix: the diodes are sized for the tail as built (5.7 µm, same ratio
+at tt and ff), and the pair is 60 µm wide for the tail's headroom at ss,
+-40 C. The headroom bench then read 0.905 to 0.948 V.
+
+3.15 A long mirror of a short diode
+-----------------------------------
+
+The first long feeds (40 µm by 2 µm, then 28 µm by 2 µm) mirrored the 0.5 µm
+ibamp diode and carried 15 and 6.6 µA instead of 20 µA. Less feed current
+raised the class-AB quiescent current through the translinear loop, and the
+supply current at tt rose from 1.40 to 2.03 mA. Cause: the short pfet's
+threshold is well below the long one's, so a mirror across lengths does not
+copy current. Fix: the feeds take their own 10 µm by 2 µm diode, fed 20 µA
+from two copies of the nmid diode, and carry 19 µA at tt.
+
+3.16 Differential margin at a crossed corner
+--------------------------------------------
+
+The crossed corners (doc/crossed_corners.rst) read 55.6 degrees of
+differential margin at ss, 85 C and 1.71 V with low resistors and capacitors,
+57.6 degrees with the new loads. Cause: the constant-gm bias makes gm1
+follow the low resistors, and the MIM Miller capacitors are low too, so the
+crossover rose to 94 MHz while the slow, hot output stage kept its pole low.
+Larger Miller capacitors were tried and rejected, because a 10% larger
+capacitor made the settling at ss, -40 C slew-limited (1.14 mV at 40 ns
+against 0.40 mV). Fix: the output devices went from 50 and 200 µm to 75 and
+300 µm, so each carries 520 µA at tt, and the nulling resistor is about
+1.2 kΩ. The crossing then read 63.2 degrees, and every locked corner 67.7
+degrees or more. The supply current at tt rose by about 0.4 mA.
+
+3.17 Closed-loop noise
+----------------------
+
+The noise bench (benches/noise.sp) integrates the .noise output at the DAC
+plates from 1 kHz to 10 GHz with track on. It read 413 µV rms at tt and 429
+µV at ss, 85 C on the design before these changes, and 336 and 350 µV after
+them, because the loads and feeds now run at lower gm. These are estimates
+from .noise on the schematic, since the devices are silent in a transient.
+The figure holds the track switches' kT/C and is well above the 150 µV that
+the error budget gives the amplifier and network.
 
 4. Block notes
 ==============

@@ -4,7 +4,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand, and a second review later added six cases
-(S1 to S6). Table 1 keeps each finding with its fix and the test or run that
+(S1 to S6). A third review, of the fixes for the chop-reversing offset, gave
+F1 to F5. D1 records a reading of the specification that the design departs
+from, and X1 a failure found at a crossed corner. Table 1 keeps each finding with its fix and the test or run that
 covers it. "Covered" means that the named test exists and runs in CI now;
 "pending" means that the covering test or part is not built yet, and the row
 stands in signoff/pending.
@@ -28,10 +30,9 @@ Table 1. Findings
        trial, two-sided verify.
      - Covered: logic bench sweep of ±7.5 mV in 0.01 mV steps and the named
        cases (tests/logic/controller_tb.sv); offset_trimmed rows over 10 seeds
-       run in CI. Still open on transistors: an offset part that reverses
-       with chop splits the held samples of the two chop states, and the
-       noise-free search then resolves the mean only to within that split
-       (doc/design_notes.rst, 3.11).
+       run in CI. The offset part that reverses with chop, which split the
+       held samples of the two chop states and limited the noise-free search
+       (doc/design_notes.rst, 3.11), is held by F1.
    * - R2
      - Figures read through the quantizer are 0 or at least 1.56 mV.
      - major
@@ -50,10 +51,9 @@ Table 1. Findings
      - A trim step copied from the tail drifts by about 20% over temperature.
      - major
      - ibtrim is a Vgs/R current from the same res_high_po as the core.
-     - Partly covered: bias block runs give ibtrim/gm within +0.8/-0.2% over
-       temperature at tt, and the forced-code bench (benches/trimstep.sp)
-       reads 0.513 to 0.546 mV a code over the four corners. The ±3% goal at
-       tt over temperature is not entered yet (pending).
+     - Covered: the forced-code bench (benches/trimstep.sp) loads codes ±8
+       and ±15 at -40, 27 and 85 C at tt, and the project goal holds the
+       largest change from 27 C within 3% (row trim_step_drift).
    * - R5
      - The SNDR budget ignored the offset that the trim leaves.
      - major
@@ -69,15 +69,18 @@ Table 1. Findings
      - A chopper at the pins distorts and chops the gain.
      - major
      - Chopper at the summing nodes; straight and crossed gates identical.
-     - Covered: thd bench; the trim bench prints the chopped gain error.
-       The project goal of 1e-3 on it is pending.
+     - Covered: thd bench; the trim bench prints the chopped gain error on
+       the 10 samples, held to 1000 ppm by a project goal (row
+       gain_chopped).
    * - R8
      - trim_ok passes saturated dice and dice whose en fell mid-trim.
      - major
      - trim_ok needs no saturation, a live chain, a two-sided verify and en
        high throughout; an abort restores the code.
      - Covered: logic bench cases (±9 mV, zero gain, en dropped in each step,
-       trim_start while busy). The transistor run that drops en is pending.
+       trim_start while busy). The transistor run (benches/trimabort.sp, a
+       design run outside CI) drops en in the bit-4 step at tt and ends with
+       trim_done high, trim_ok low and the previous code +3 at the pins.
    * - R9
      - Wake measured from a warm state passes a slow design.
      - major
@@ -94,7 +97,8 @@ Table 1. Findings
        offset that the trim never sees.
      - minor
      - Wide resistors; offsets divided by the gain of the same run.
-     - Pending: the mismatch run with a 50 mV common-mode shift.
+     - Recorded: the static bench moves the input common mode by ±50 mV on
+       every sample of ``make mismatch`` (doc/mismatch.rst), outside CI.
    * - R12
      - The agreement row needs reltol near 1e-4, which may double run times.
      - minor
@@ -133,3 +137,59 @@ Table 1. Findings
      - major
      - Verify at codes t-1 and t+1, ±0.5 mV about the result.
      - Covered: logic bench.
+   * - F1
+     - The input resistors differ by about 4 Ω sigma and carry about 133 µA
+       of common-mode current ahead of the chopper, so d is about 0.53 mV
+       sigma. Wider feedback resistors do nothing for it.
+     - major
+     - Input resistor widened alone, three 10 µm strips in parallel a side,
+       about 0.47 Ω sigma (doc/design_notes.rst, 3.11).
+     - Covered: the trim bench prints d for every sample and temperature,
+       held to 0.3 mV by a project goal (row offset_chop_reversing); the loop
+       bench at every corner.
+   * - F2
+     - A full-size sink doubles the feedback resistors' offset term and
+       needs large devices on the summing nodes, while the pair, the loads
+       and the feeds already give about 3 mV.
+     - blocker for a sink
+     - No sink. Loads and feeds enlarged off the summing nodes (3.12).
+     - Covered: untrimmed sigma over the 10 samples, held to 2.25 mV by a
+       project goal; ``make mismatch`` over 100 samples, recorded in
+       doc/mismatch.rst with the count outside ±7.5 mV.
+   * - F3
+     - A sink's drain noise through Rf adds a third or more to the noise
+       power.
+     - major
+     - No sink built. The closed-loop noise estimate was taken before and
+       after the change.
+     - Recorded: benches/noise.sp, 413 µV before and 336 µV after at tt
+       (doc/design_notes.rst, 3.17).
+   * - F4
+     - No sink current law holds the trimmed offset over temperature.
+     - major
+     - No sink built, so no current law is needed.
+     - Covered: offset_trimmed_m40 and _85 on the 10 samples.
+   * - F5
+     - A large sink wakes too slowly, and the corner wake bench cannot see a
+       common-mode lag on a matched pair.
+     - major
+     - No sink built.
+     - Not applicable: the wake bench on a trimmed mismatch sample was to
+       cover a sink, and there is none.
+   * - D1
+     - The specification names nfet_01v8_lvt for the Monticelli control pair
+       and its bias diodes, but a translinear loop that reaches the PMOS
+       output gate from vdd needs PMOS devices.
+     - deviation
+     - The NMOS loop uses nfet_01v8_lvt as specified. The floating pfet and
+       the PMOS-loop diodes are pfet_01v8_lvt (doc/design_notes.rst, 2).
+     - Covered: the loop, settle and function benches run the class-AB stage
+       at every corner.
+   * - X1
+     - At ss, 85 C, 1.71 V with low resistors and capacitors the constant-gm
+       bias and the low Miller capacitors raise the crossover to 94 MHz, and
+       the differential margin fell to 55.6 degrees.
+     - major
+     - Output stage at 520 µA and nulling resistor of 1.2 kΩ (3.16).
+     - Recorded: ``make crossed`` (doc/crossed_corners.rst), outside CI. The
+       locked corners are covered by the loop bench in CI.

@@ -272,6 +272,36 @@ def printed_figures(folder, names):
     return found
 
 
+# ---------------------------------------------------------------------------
+# trim step over temperature
+# ---------------------------------------------------------------------------
+
+STEP_CODES = ("p8", "m8", "p15", "m15")
+STEP_TEMPERATURES = ("m40", "85")
+
+
+def trimstep(folder):
+    names = [f"step_{code}_{temperature}_mv" for code in STEP_CODES
+             for temperature in ("27",) + STEP_TEMPERATURES]
+    steps = printed_figures(folder, names)
+    drift = step_drift_pct(steps)
+    emit("step_27_mv", float(np.mean([steps[f"step_{code}_27_mv"] for code in STEP_CODES])))
+    emit("drift_pct", drift)
+
+
+def step_drift_pct(steps):
+    """Largest change of the trim step from its 27 C value, in percent."""
+    worst = 0.0
+    for code in STEP_CODES:
+        reference = steps[f"step_{code}_27_mv"]
+        if reference <= 0:
+            raise MeasureError(f"code {code} moves the offset the wrong way or not at all at 27 C")
+        for temperature in STEP_TEMPERATURES:
+            change = abs(steps[f"step_{code}_{temperature}_mv"] / reference - 1) * 100
+            worst = max(worst, change)
+    return worst
+
+
 BENCHES = {
     "function": function,
     "loop": loop,
@@ -279,6 +309,7 @@ BENCHES = {
     "startup": startup,
     "thd": thd,
     "trim": trim,
+    "trimstep": trimstep,
     "wake": wake,
 }
 

@@ -162,3 +162,47 @@ def test_trim_missing_code_line_fails(tmp_path):
     (tmp_path / "run.log").write_text("code_27 = 5\ncode_85 = 5\n")
     with pytest.raises(MeasureError):
         post.trim(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# trim step drift
+# ---------------------------------------------------------------------------
+
+def step_set(value_27=0.5, value_m40=0.5, value_85=0.5):
+    steps = {}
+    for code in post.STEP_CODES:
+        steps[f"step_{code}_27_mv"] = value_27
+        steps[f"step_{code}_m40_mv"] = value_m40
+        steps[f"step_{code}_85_mv"] = value_85
+    return steps
+
+
+def test_step_drift_known_answer():
+    assert post.step_drift_pct(step_set(0.5, 0.515, 0.49)) == pytest.approx(3.0)
+
+
+def test_step_drift_picks_the_worst_in_either_order():
+    low_first = step_set(0.5, 0.48, 0.51)
+    high_first = step_set(0.5, 0.51, 0.48)
+    assert post.step_drift_pct(low_first) == pytest.approx(4.0)
+    assert post.step_drift_pct(high_first) == pytest.approx(4.0)
+
+
+def test_step_drift_of_one_code():
+    steps = step_set()
+    steps["step_m15_85_mv"] = 0.55
+    assert post.step_drift_pct(steps) == pytest.approx(10.0)
+
+
+def test_step_drift_fails_on_a_reversed_step():
+    steps = step_set()
+    steps["step_p8_27_mv"] = -0.5
+    with pytest.raises(post.MeasureError):
+        post.step_drift_pct(steps)
+
+
+def test_trimstep_fails_on_a_missing_figure(tmp_path):
+    lines = [f"{name} = {value}" for name, value in step_set().items() if name != "step_p15_85_mv"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.MeasureError):
+        post.trimstep(str(tmp_path))
