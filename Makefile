@@ -12,7 +12,7 @@ PYTHON   ?= python3
 export TMPDIR := /tmp
 export PIP_ROOT_USER_ACTION := ignore
 
-.PHONY: all setup sim check test signoff trim gmid logic-figures clean
+.PHONY: all setup sim check test signoff trim mismatch trimabort noise gmid logic-figures clean
 
 all: setup ctl
 
@@ -65,6 +65,18 @@ signoff: all
 
 trim: all
 	$(PYTHON) tools/die.py trim --die $(DIE)
+
+# 100 static mismatch samples, recorded in doc/mismatch.rst
+mismatch: all
+	$(PYTHON) tools/mismatch.py --samples 100
+
+# en dropped in the third trim step, at the typical corner
+trimabort: all
+	signoff sim $(MAIN) trimabort --corner $(TYPICAL) --out build/trimabort
+
+# closed-loop noise estimate at every corner
+noise: all
+	signoff sim $(MAIN) noise --out build/noise
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
