@@ -99,10 +99,18 @@ make check
 `make trim DIE=mc7` runs the controller's trim at 27 °C, and then the
 captured code at -40 and 85 °C, on the mismatch instance that seed 7 draws from
 the kit's tt_mm models (tools/die.py). Its draws are not those of the
-sign-off's sample 7, whose deck is laid out differently. `make gmid` writes the gm/ID tables that
-sized the devices to build/gmid. `make crossed` runs the block decks and the
-loop, settle, headroom, wake and startup benches at crossed corners outside
-CI, and writes build/crossed/summary.txt (doc/crossed_corners.rst).
+sign-off's sample 7, whose deck is laid out differently. Table 3 lists the
+other design runs, which are not part of `make check`.
+
+Table 3. Design runs
+
+| Target | Run | Record |
+|--------|-----|--------|
+| `make mismatch` | static bench (benches/static.sp) on 100 mismatch samples at tt: offset, chop-reversing part and the offset moved by a ±50 mV input common-mode shift | doc/mismatch.rst, generated |
+| `make trimabort` | controller trim with en dropped in the bit-4 step, transistors at tt | doc/design_review.rst, R8 |
+| `make noise` | closed-loop .noise estimate at the DAC plates at every corner | doc/design_notes.rst, 3.17 |
+| `make crossed` | each block's shortest bench at crossed corners (tests/crossed/crossed.toml) | doc/crossed_corners.rst |
+| `make gmid` | gm/ID tables that sized the devices, in build/gmid | |
 
 ## 5. Tools
 
@@ -116,7 +124,7 @@ with its reason.
 
 ## 6. Sources
 
-Table 3 lists the sources.
+Table 4 lists the sources.
 
 | Path | Contents |
 |------|----------|
@@ -126,12 +134,12 @@ Table 3 lists the sources.
 | ocavo/ | measurements of the bench records (measure.py) and the figures printed after each run (post.py) |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed) |
-| tools/ | gm/ID tables (gmid.py) and single-die runs (die.py) |
+| tools/ | gm/ID tables (gmid.py), single-die runs (die.py) and the mismatch record (mismatch.py) |
 | doc/ | design notes, design review, block notes, crossed corners |
 
 ## 7. Benches
 
-Table 4 lists the benches with the wall time of one run at tt on one core, at
+Table 5 lists the benches with the wall time of one run at tt on one core, at
 the tolerances they keep (ngspice defaults with KLU, 1 ns maximum step),
 measured with other runs sharing the machine's 8 cores. A whole sign-off runs
 the benches of every corner and mismatch sample in parallel and takes about an
