@@ -44,6 +44,7 @@ alterparam drive=0.2
 reset
 op
 let gain = (v(dacp) - v(dacn) - $straight) / 0.2
+set driver_gain = $&gain
 
 * input common mode 50 mV up and down, both chop states each
 alterparam drive=0
@@ -69,13 +70,13 @@ let out = v(dacp) - v(dacn)
 set down_straight = $&out
 
 * input-referred, so a positive figure is a positive input offset
-let m_mv = ($straight + $crossed) / 2 / gain * 1000
-let d_mv = ($straight - $crossed) / 2 / gain * 1000
-let up_mv = ($up_straight + $up_crossed) / 2 / gain * 1000 - m_mv
-let down_mv = ($down_straight + $down_crossed) / 2 / gain * 1000 - m_mv
+let m_mv = ($straight + $crossed) / 2 / $driver_gain * 1000
+let d_mv = ($straight - $crossed) / 2 / $driver_gain * 1000
+let up_mv = ($up_straight + $up_crossed) / 2 / $driver_gain * 1000 - m_mv
+let down_mv = ($down_straight + $down_crossed) / 2 / $driver_gain * 1000 - m_mv
 let bigger = abs(up_mv) gt abs(down_mv)
 let cm_shift_mv = bigger * up_mv + (1 - bigger) * down_mv
-echo "driver_gain = $&gain"
+echo "driver_gain = $driver_gain"
 echo "m_mv = $&m_mv"
 echo "d_mv = $&d_mv"
 echo "cm_shift_mv = $&cm_shift_mv"
