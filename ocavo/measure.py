@@ -139,14 +139,32 @@ def fit_with_delay(record, instants, held, sign, span=(-5e-9, 15e-9)):
     return gain, offset, delay, residual
 
 
-def offset_mv(held_at_rest, gain):
-    """Input-referred offset: mean held voltage at rest over the gain, signed, in mV."""
-    held_at_rest = np.asarray(held_at_rest, float)
-    if len(held_at_rest) == 0:
-        raise MeasureError("no samples at rest")
+def chop_means(held, sign):
+    """Mean held voltage of the straight (+1) and of the crossed (-1) samples."""
+    held = np.asarray(held, float)
+    sign = np.asarray(sign, float)
+    if len(held) != len(sign):
+        raise MeasureError("held samples and chop signs differ in number")
+    means = []
+    for state in (1.0, -1.0):
+        chosen = held[sign == state]
+        if len(chosen) == 0:
+            raise MeasureError(f"no sample in chop state {state:+.0f}")
+        means.append(float(np.mean(chosen)))
+    return means[0], means[1]
+
+
+def balanced_offset_mv(held, sign, gain):
+    """Input-referred offset at rest and its chop-reversing part, signed, in mV.
+
+    The offset is the mean of the two chop states' means, so unequal counts
+    of the states leave the reversing part d out of it. d is half the
+    straight mean less the crossed mean.
+    """
     if abs(gain) < 1e-3:
         raise MeasureError("gain is near zero")
-    return float(np.mean(held_at_rest) / gain * 1e3)
+    straight, crossed = chop_means(held, sign)
+    return (straight + crossed) / 2 / gain * 1e3, (straight - crossed) / 2 / gain * 1e3
 
 
 # ---------------------------------------------------------------------------

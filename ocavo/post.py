@@ -215,23 +215,36 @@ def trim(folder):
         raise MeasureError("the trim did not finish before its offset was measured")
     emit("trim_ok", 1.0 if measure.value_at(record, "ok", TRIMMED_27_WINDOW[0]) > vdd / 2 else 0.0)
 
-    untrimmed = window(instants, held, UNTRIMMED_WINDOW, minimum=6)
-    trimmed = window(instants, held, TRIMMED_27_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
-    gain, gain_error = chopped_gain(instants, held, sign, x, np.mean(trimmed))
+    untrimmed = window(instants, UNTRIMMED_WINDOW, minimum=6)
+    trimmed = window(instants, TRIMMED_27_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
+    straight, crossed = measure.chop_means(held[trimmed], sign[trimmed])
+    gain, gain_error = chopped_gain(instants, held, sign, x, (straight + crossed) / 2)
     emit("gain", gain)
     emit("gain_error", gain_error)
-    emit("untrimmed_mv", measure.offset_mv(untrimmed, gain))
-    emit("offset_27_mv", abs(measure.offset_mv(trimmed, gain)))
+
+    offset, reversing = measure.balanced_offset_mv(held[untrimmed], sign[untrimmed], gain)
+    emit("untrimmed_mv", offset)
+    emit("d_untrimmed_mv", reversing)
+    offset, reversing = measure.balanced_offset_mv(held[trimmed], sign[trimmed], gain)
+    emit("offset_27_mv", abs(offset))
+    emit("d_27_mv", reversing)
+    reversing_parts = [reversing]
 
     for name in ("m40", "85"):
         record = measure.read_wrdata(os.path.join(folder, f"trim_{name}.txt"), ["track", "chop", "held", "x"])
-        instants, held, _, _ = measure.held_samples(record, vdd, READOUT_DELAY)
-        reloaded = window(instants, held, RELOADED_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
-        emit(f"offset_{name}_mv", abs(measure.offset_mv(reloaded, gain)))
+        instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+        reloaded = window(instants, RELOADED_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
+        offset, reversing = measure.balanced_offset_mv(held[reloaded], sign[reloaded], gain)
+        emit(f"offset_{name}_mv", abs(offset))
+        emit(f"d_{name}_mv", reversing)
+        reversing_parts.append(reversing)
+
+    emit("d_mv", abs(measure.worst(reversing_parts)))
 
 
-def window(instants, values, span, minimum):
-    chosen = np.asarray(values)[(instants >= span[0]) & (instants < span[1])]
+def window(instants, span, minimum):
+    """Indices of the sampling instants within span."""
+    chosen = np.nonzero((instants >= span[0]) & (instants < span[1]))[0]
     if len(chosen) < minimum:
         raise MeasureError(f"{len(chosen)} samples between {span[0] * 1e6:g} and {span[1] * 1e6:g} us, "
                            f"{minimum} needed")

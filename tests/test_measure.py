@@ -142,13 +142,32 @@ def test_empty_or_short_record_fails():
         measure.held_samples(record, VDD, READOUT)
 
 
-def test_offset_sign_and_gain():
-    assert measure.offset_mv([1e-3] * 16, -1.0) == pytest.approx(-1.0)
-    assert measure.offset_mv([2e-3] * 16, 2.0) == pytest.approx(1.0)
+def test_balanced_offset_and_reversing_part():
+    sign = np.array([1.0] * 7 + [-1.0] * 9)
+    held = np.where(sign > 0, 1.0e-3, 0.4e-3) * 0.94
+    offset, reversing = measure.balanced_offset_mv(held, sign, 0.94)
+    assert offset == pytest.approx(0.70)
+    assert reversing == pytest.approx(0.30)
+    offset, reversing = measure.balanced_offset_mv(held, -sign, 0.94)
+    assert offset == pytest.approx(0.70)
+    assert reversing == pytest.approx(-0.30)
+
+
+def test_balanced_offset_sign_and_gain():
+    sign = np.array([1.0, -1.0] * 8)
+    assert measure.balanced_offset_mv([1e-3] * 16, sign, -1.0)[0] == pytest.approx(-1.0)
+    assert measure.balanced_offset_mv([2e-3] * 16, sign, 2.0)[0] == pytest.approx(1.0)
+
+
+def test_balanced_offset_bad_input_fails():
     with pytest.raises(MeasureError):
-        measure.offset_mv([1e-3], 0.0)
+        measure.balanced_offset_mv([1e-3, 1e-3], [1.0, -1.0], 0.0)
     with pytest.raises(MeasureError):
-        measure.offset_mv([], 1.0)
+        measure.balanced_offset_mv([1e-3] * 4, [1.0] * 4, 1.0)
+    with pytest.raises(MeasureError):
+        measure.balanced_offset_mv([], [], 1.0)
+    with pytest.raises(MeasureError):
+        measure.balanced_offset_mv([1e-3] * 4, [1.0, -1.0], 1.0)
 
 
 # ---------------------------------------------------------------------------

@@ -87,7 +87,11 @@ def test_loop_missing_record_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def trim_record(windows, gain=0.94, chop_pattern=None, end=16.1e-6, done_at=None):
-    """Held samples on the sequencer's grid; windows map (start, stop) to an input-referred offset."""
+    """Held samples on the sequencer's grid.
+
+    windows map (start, stop) to an input-referred offset, a DC input and
+    optionally a part of the offset that reverses with chop.
+    """
     time = np.arange(0, end, 0.5e-9)
     track = np.zeros_like(time)
     chop = np.zeros_like(time)
@@ -99,16 +103,15 @@ def trim_record(windows, gain=0.94, chop_pattern=None, end=16.1e-6, done_at=None
         instant = start + 40e-9
         bit = chop_pattern[k % len(chop_pattern)] if chop_pattern else 0
         sign = -1 if bit else 1
-        offset = 0.0
-        level = 0.0
-        for (low, high), (value, signal) in windows.items():
+        offset, level, reversing = 0.0, 0.0, 0.0
+        for (low, high), values in windows.items():
             if low <= instant < high:
-                offset, level = value, signal
+                offset, level, reversing = (tuple(values) + (0.0,))[:3]
         in_sample = (time >= start) & (time < start + 100e-9)
         track[in_sample & (time < instant)] = VDD
         chop[in_sample] = VDD * bit
         x[in_sample] = level
-        held[in_sample] = gain * (sign * level + offset)
+        held[in_sample] = gain * (sign * level + offset + sign * reversing)
     columns = {"track": track, "chop": chop, "held": held, "x": x}
     if done_at is not None:
         columns["done"] = np.where(time > done_at, VDD, 0.0)
@@ -116,16 +119,24 @@ def trim_record(windows, gain=0.94, chop_pattern=None, end=16.1e-6, done_at=None
     return time, columns
 
 
-def write_trim(folder, untrimmed, trimmed, cold, hot, codes=(5, 5, 5)):
-    pattern = [0, 1, 1, 0, 1, 0, 0, 1]
-    time, columns = trim_record({(0.2e-6, 1.0e-6): (untrimmed, 0.0),
-                                 (1.0e-6, 14.4e-6): (trimmed, 0.0),
-                                 (14.4e-6, 16.1e-6): (trimmed, 0.4)},
-                                chop_pattern=pattern, done_at=12.3e-6)
+BALANCED = [0, 1, 1, 0, 1, 0, 0, 1]
+
+# 9 crossed and 7 straight in any 16 samples in a row
+NINE_CROSSED = [1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1]
+
+
+def write_trim(folder, untrimmed, trimmed, cold, hot, codes=(5, 5, 5), reversing=(0.0, 0.0, 0.0, 0.0),
+               patterns=(BALANCED, BALANCED, BALANCED)):
+    """Records of the three runs; reversing holds d of the untrimmed, 27, -40 and 85 C windows."""
+    time, columns = trim_record({(0.2e-6, 1.0e-6): (untrimmed, 0.0, reversing[0]),
+                                 (1.0e-6, 14.4e-6): (trimmed, 0.0, reversing[1]),
+                                 (14.4e-6, 16.1e-6): (trimmed, 0.4, reversing[1])},
+                                chop_pattern=patterns[0], done_at=12.3e-6)
     write_columns(folder / "trim_27.txt", time,
                   [columns[name] for name in ("track", "chop", "held", "x", "done", "ok")])
-    for name, offset in (("m40", cold), ("85", hot)):
-        time, columns = trim_record({(0.0, 2.6e-6): (offset, 0.0)}, chop_pattern=pattern, end=2.6e-6)
+    for name, offset, part, pattern in (("m40", cold, reversing[2], patterns[1]),
+                                        ("85", hot, reversing[3], patterns[2])):
+        time, columns = trim_record({(0.0, 2.6e-6): (offset, 0.0, part)}, chop_pattern=pattern, end=2.6e-6)
         write_columns(folder / f"trim_{name}.txt", time,
                       [columns[key] for key in ("track", "chop", "held", "x")])
     (folder / "run.log").write_text(
@@ -160,5 +171,53 @@ def test_trim_code_change_fails(tmp_path):
 def test_trim_missing_code_line_fails(tmp_path):
     write_trim(tmp_path, untrimmed=1e-3, trimmed=0.0, cold=0.0, hot=0.0)
     (tmp_path / "run.log").write_text("code_27 = 5\ncode_85 = 5\n")
+    with pytest.raises(MeasureError):
+        post.trim(str(tmp_path))
+
+
+# straight samples at +1.0 mV and crossed at +0.4 mV, 7 and 9 of them: the
+# plain mean would read 0.6625 mV
+@pytest.mark.parametrize("swapped", [False, True])
+def test_trim_balanced_offset_and_reversing_part(tmp_path, capsys, swapped):
+    pattern = [1 - bit for bit in NINE_CROSSED] if swapped else NINE_CROSSED
+    sign = -1.0 if swapped else 1.0
+    write_trim(tmp_path, untrimmed=0.7e-3, trimmed=0.7e-3, cold=0.7e-3, hot=0.7e-3,
+               reversing=(sign * 0.3e-3,) * 4, patterns=(pattern,) * 3)
+    post.trim(str(tmp_path))
+    printed = figures(capsys)
+    for name in ("27", "m40", "85"):
+        assert printed[f"offset_{name}_mv"] == pytest.approx(0.70, abs=0.005)
+        assert printed[f"d_{name}_mv"] == pytest.approx(sign * 0.30, abs=0.005)
+    assert printed["untrimmed_mv"] == pytest.approx(0.70, abs=0.005)
+    assert printed["d_untrimmed_mv"] == pytest.approx(sign * 0.30, abs=0.005)
+    assert printed["d_mv"] == pytest.approx(0.30, abs=0.005)
+
+
+def test_trim_negative_offset_and_reversing_part(tmp_path, capsys):
+    write_trim(tmp_path, untrimmed=-1.5e-3, trimmed=-0.6e-3, cold=0.2e-3, hot=0.2e-3,
+               reversing=(0.5e-3, -0.2e-3, 0.1e-3, 0.1e-3), patterns=(NINE_CROSSED,) * 3)
+    post.trim(str(tmp_path))
+    printed = figures(capsys)
+    assert printed["untrimmed_mv"] == pytest.approx(-1.5, abs=0.005)
+    assert printed["d_untrimmed_mv"] == pytest.approx(0.5, abs=0.005)
+    assert printed["offset_27_mv"] == pytest.approx(0.6, abs=0.005)
+    assert printed["d_27_mv"] == pytest.approx(-0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("parts, worst", [((0.1e-3, -0.5e-3, 0.2e-3), 0.5),
+                                          ((0.4e-3, 0.1e-3, -0.2e-3), 0.4),
+                                          ((-0.1e-3, 0.2e-3, 0.6e-3), 0.6)])
+def test_trim_reversing_part_takes_the_worst_window(tmp_path, capsys, parts, worst):
+    write_trim(tmp_path, untrimmed=1e-3, trimmed=0.1e-3, cold=0.1e-3, hot=0.1e-3,
+               reversing=(0.0,) + parts, patterns=(NINE_CROSSED,) * 3)
+    post.trim(str(tmp_path))
+    assert figures(capsys)["d_mv"] == pytest.approx(worst, abs=0.005)
+
+
+@pytest.mark.parametrize("run", [0, 1, 2])
+def test_trim_window_of_one_chop_state_fails(tmp_path, run):
+    patterns = [BALANCED] * 3
+    patterns[run] = [0]
+    write_trim(tmp_path, untrimmed=1e-3, trimmed=0.1e-3, cold=0.1e-3, hot=0.1e-3, patterns=patterns)
     with pytest.raises(MeasureError):
         post.trim(str(tmp_path))
