@@ -4,8 +4,9 @@
 
 * Timing: the clock rises at 2.5 ns + 5 ns k and rst_n is released at 20.1 ns,
 * so track rises at 117.5 ns + 100 ns k and each sampling instant falls at
-* 157.5 ns + 100 ns k. The stand-in's readout, valid and rail phases below are
-* placed on that grid.
+* 157.5 ns + 100 ns k. After each instant the stand-in copies the plates from
+* 9 to 14 ns, reads them out at vcm from 4 to 27 ns, raises valid at 17.6 ns
+* and drives the rails from 29 to 53 ns.
 
 .subckt harness en_a start_a load_a value4_a value3_a value2_a value1_a value0_a
 + chop_a track_a reset_a trim4_a trim3_a trim2_a trim1_a trim0_a half1_a half0_a
@@ -20,18 +21,40 @@ aclk    osc_ctl clk osc
 .model osc d_osc(cntl_array=[-1 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=0
 +                rise_delay=1p fall_delay=1p)
 vrst    rst_a   0 pwl(0 0 20n 0 20.1n {vdd})
-vvalid  valid_a 0 pulse(0 {vdd} 175.1n 0.1n 0.1n 4.8n 100n)
+
+* valid is a second digital clock, rising at 175.1 ns + 100 ns k
+avalid  osc_ctl valid strobe
+.model strobe d_osc(cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.048 init_phase=72.36
++                   rise_delay=1p fall_delay=1p)
 
 *-----------------------------------------------------------------------------
 * SAR stand-in
 *-----------------------------------------------------------------------------
 
+* The stand-in's switches are conductances with smooth gates in time, not
+* pulse-driven switches, because each pulse corner is a breakpoint that cuts
+* the step to a few ps. The gates start with the first sample.
+
+* Every deck that includes the harness runs with a 0.9 ns maximum step. A
+* 1 ns step from a clock edge lands exactly on the controller's next output
+* change, which once failed to converge.
+
+* phase in ns after each sampling instant
+bph     ph 0 v = time * 1e9 - 57.5 - 100 * floor((time * 1e9 - 57.5) / 100)
+bon     on 0 v = (time > 150n ? 1 : 0) * (v(en_a) > 0.9 ? 1 : 0)
+
+* gates: hold copy, readout, rail by the sign of the held copy
+.func gate(a, b) {0.25 * (1 + tanh((v(ph) - a) / 0.5)) * (1 - tanh((v(ph) - b) / 0.5))}
+bgs     gs 0 v = gate(9, 14) * (time > 150n ? 1 : 0)
+bgr     gr 0 v = gate(4, 27) * v(on)
+bgh     gh 0 v = gate(29, 53) * v(on) * (v(held) >= 0 ? 1 : 0)
+bgl     gl 0 v = gate(29, 53) * v(on) * (v(held) < 0 ? 1 : 0)
+
 * ideal mid-rise quantizer of the held comparator-plate voltage
 * The plates are copied once a sample into an ideal hold, because codes that
 * follow the plates through every phase would flood the controller with events.
 eshin   shin 0 cmpp cmpn 1
-vshwin  shwin 0 pulse(0 1 168n 0.1n 0.1n 1n 100n)
-ssh     shin held shwin 0 readsw
+bsh     held 0 i = (v(gs) / 250 + 1e-12) * (v(held) - v(shin))
 csh     held 0 1p
 bcode   code 0 v = max(0, min(1023, floor(v(held) / 1.5625m) + 512))
 bq9     q9_a 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
@@ -52,32 +75,22 @@ ccmpn   cmpn 0 30f
 * DAC plates: vcm for the readout, then a rail by the sample's sign
 * The stand-in has its own rail supply, so its current is not the macro's,
 * and it idles with the macro, as the SAR cell does in power-down.
+* 1 kOhm against the plates' tens of fF gives edges of about 100 ps.
 vsar    sar_hi 0 {vdd}
-vread   read_t 0 pulse(0 1 160n 0.1n 0.1n 25n 100n)
-vrail   rail_t 0 pulse(0 1 186n 0.1n 0.1n 25.5n 100n)
-bread   read 0 v = v(read_t) * (v(en_a) > 0.9 ? 1 : 0)
-brail   rail 0 v = v(rail_t) * (v(en_a) > 0.9 ? 1 : 0)
-adff    sign_d valid null null sign_q sign_qb dff
-aqs     [sign_q sign_qb] [sign_hi sign_lo] dac
-sread_p dacp vcm  read 0 readsw
-sread_n dacn vcm  read 0 readsw
-bhi_p   hi_p 0 v = v(rail) * v(sign_hi) / {vdd}
-blo_p   lo_p 0 v = v(rail) * v(sign_lo) / {vdd}
-shi_p   dacp sar_hi hi_p 0 readsw
-slo_p   dacp 0    lo_p 0 readsw
-shi_n   dacn 0    hi_p 0 readsw
-slo_n   dacn sar_hi lo_p 0 readsw
-.model readsw sw(vt=0.5 vh=0.1 ron=50 roff=1e12)
+bread_p dacp vcm    i = (v(gr) / 1k + 1e-12) * (v(dacp) - v(vcm))
+bread_n dacn vcm    i = (v(gr) / 1k + 1e-12) * (v(dacn) - v(vcm))
+bhi_p   dacp sar_hi i = (v(gh) / 1k + 1e-12) * (v(dacp) - v(sar_hi))
+blo_p   dacp 0      i = (v(gl) / 1k + 1e-12) * v(dacp)
+bhi_n   dacn 0      i = (v(gh) / 1k + 1e-12) * v(dacn)
+blo_n   dacn sar_hi i = (v(gl) / 1k + 1e-12) * (v(dacn) - v(sar_hi))
 
 *-----------------------------------------------------------------------------
 * controller
 *-----------------------------------------------------------------------------
 ain     [rst_a en_a start_a load_a value4_a value3_a value2_a value1_a value0_a
-+        q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a valid_a]
++        q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a]
 +       [rst_n en start load value4 value3 value2 value1 value0
-+        q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid] adc
-abit    q9 sign_d buf
-.model buf d_buffer(rise_delay=100p fall_delay=100p)
++        q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] adc
 
 * both vectors are listed from the most significant bit down
 actl    [valid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 value4 value3 value2 value1 value0
@@ -90,5 +103,4 @@ aout    [chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0 tag busy don
 
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
 .ends harness

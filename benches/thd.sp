@@ -34,7 +34,7 @@ set num_threads=1
 * back to a transient one
 option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
-tran 1n 15.6u
+tran 1n 15.6u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata thd.txt v(track) v(chop) held x

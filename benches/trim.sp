@@ -49,7 +49,7 @@ save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * trim at 27 C
-tran 1n 16u
+tran 1n 16u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_27.txt v(track) v(chop) held x v(done) v(ok)
@@ -77,7 +77,7 @@ alterparam tv0=$&b0
 
 reset
 option temp=-40
-tran 1n 2.6u
+tran 1n 2.6u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_m40.txt v(track) v(chop) held x
@@ -91,7 +91,7 @@ echo "code_m40 = $&code_m40"
 
 reset
 option temp=85
-tran 1n 2.6u
+tran 1n 2.6u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_85.txt v(track) v(chop) held x

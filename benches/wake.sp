@@ -41,7 +41,7 @@ set num_threads=1
 option klu
 
 save v(track) v(chop) v(cmpp) v(cmpn) v(en) i(vdd)
-tran 1n 8.65u
+tran 1n 8.65u 0 0.9n
 meas tran ioff avg i(vdd) from=0.3u to=1.1u
 let off_ua = -ioff * 1e6
 echo "off_ua = $&off_ua"
