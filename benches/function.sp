@@ -33,8 +33,8 @@ set num_threads=1
 * back to a transient one
 option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) i(vdd)
-tran 1n 4.25u 0 0.9n
-meas tran idd avg i(vdd) from=1u to=4.2u
+tran 1n 3.55u 0 0.9n
+meas tran idd avg i(vdd) from=0.3u to=3.5u
 let idd_ma = -idd * 1000
 echo "idd_ma = $&idd_ma"
 let held = v(cmpp) - v(cmpn)

@@ -35,7 +35,7 @@ set num_threads=1
 * back to a transient one
 option klu
 save v(track) v(chop) v(cmpp) v(cmpn)
-tran 1n 9.65u 0 0.9n uic
+tran 1n 9.4u 0 0.9n uic
 let held = v(cmpp) - v(cmpn)
 wrdata startup.txt v(track) v(chop) held
 .endc

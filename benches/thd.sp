@@ -11,10 +11,10 @@ vcm     vcm   0  0.9
 ven     en    0  {vdd}
 vzero   zero  0  0
 
-* inputs at their 0.5 V common mode until 2.6 us, then 0.713 V peak
+* inputs at their 0.5 V common mode until 1.9 us, then 0.713 V peak
 * differential at 1.015625 MHz, 13 cycles in 128 samples
-vsrcp   srcp  0  sin(0.5  0.35652 1.015625meg 2.6u 0 0)
-vsrcn   srcn  0  sin(0.5 -0.35652 1.015625meg 2.6u 0 0)
+vsrcp   srcp  0  sin(0.5  0.35652 1.015625meg 1.9u 0 0)
+vsrcn   srcn  0  sin(0.5 -0.35652 1.015625meg 1.9u 0 0)
 rsrcp   srcp  inp 200
 rsrcn   srcn  inn 200
 
@@ -34,7 +34,7 @@ set num_threads=1
 * back to a transient one
 option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
-tran 1n 15.6u 0 0.9n
+tran 1n 14.9u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata thd.txt v(track) v(chop) held x

@@ -15,18 +15,18 @@
 vdd     vdd   0  {vdd}
 vcm     vcm   0  0.9
 ven     en    0  {vdd}
-vstart  start 0  pwl(0 0 1u 0 1.0001u {vdd*start_on} 1.1u {vdd*start_on} 1.1001u 0)
-vload   load  0  pwl(0 0 0.5u 0 0.5001u {vdd*load_on} 0.6u {vdd*load_on} 0.6001u 0)
+vstart  start 0  pwl(0 0 0.2u 0 0.2001u {vdd*start_on} 0.3u {vdd*start_on} 0.3001u 0)
+vload   load  0  pwl(0 0 0.1u 0 0.1001u {vdd*load_on} 0.2u {vdd*load_on} 0.2001u 0)
 vv4     val4  0  {vdd*tv4}
 vv3     val3  0  {vdd*tv3}
 vv2     val2  0  {vdd*tv2}
 vv1     val1  0  {vdd*tv1}
 vv0     val0  0  {vdd*tv0}
 
-* inputs at their 0.5 V common mode, then 0.4 V differential from 14.4 us
+* inputs at their 0.5 V common mode, then 0.4 V differential from 12.85 us
 * for the gain in both chop states
-vsrcp   srcp  0  pwl(0 0.5 14.4u 0.5 14.4001u 0.7)
-vsrcn   srcn  0  pwl(0 0.5 14.4u 0.5 14.4001u 0.3)
+vsrcp   srcp  0  pwl(0 0.5 12.85u 0.5 12.8501u 0.7)
+vsrcn   srcn  0  pwl(0 0.5 12.85u 0.5 12.8501u 0.3)
 rsrcp   srcp  inp 200
 rsrcn   srcn  inn 200
 
@@ -49,15 +49,15 @@ save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * trim at 27 C
-tran 1n 16u 0 0.9n
+tran 1n 13.9u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_27.txt v(track) v(chop) held x v(done) v(ok)
-meas tran c4 find v(trim4) at=15.9u
-meas tran c3 find v(trim3) at=15.9u
-meas tran c2 find v(trim2) at=15.9u
-meas tran c1 find v(trim1) at=15.9u
-meas tran c0 find v(trim0) at=15.9u
+meas tran c4 find v(trim4) at=13.85u
+meas tran c3 find v(trim3) at=13.85u
+meas tran c2 find v(trim2) at=13.85u
+meas tran c1 find v(trim1) at=13.85u
+meas tran c0 find v(trim0) at=13.85u
 let b4 = c4 gt 0.9
 let b3 = c3 gt 0.9
 let b2 = c2 gt 0.9
@@ -77,29 +77,29 @@ alterparam tv0=$&b0
 
 reset
 option temp=-40
-tran 1n 2.6u 0 0.9n
+tran 1n 1.8u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_m40.txt v(track) v(chop) held x
-meas tran d4 find v(trim4) at=2.5u
-meas tran d3 find v(trim3) at=2.5u
-meas tran d2 find v(trim2) at=2.5u
-meas tran d1 find v(trim1) at=2.5u
-meas tran d0 find v(trim0) at=2.5u
+meas tran d4 find v(trim4) at=1.75u
+meas tran d3 find v(trim3) at=1.75u
+meas tran d2 find v(trim2) at=1.75u
+meas tran d1 find v(trim1) at=1.75u
+meas tran d0 find v(trim0) at=1.75u
 let code_m40 = (1 - 2 * (d4 gt 0.9)) * (8 * (d3 gt 0.9) + 4 * (d2 gt 0.9) + 2 * (d1 gt 0.9) + (d0 gt 0.9))
 echo "code_m40 = $&code_m40"
 
 reset
 option temp=85
-tran 1n 2.6u 0 0.9n
+tran 1n 1.8u 0 0.9n
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_85.txt v(track) v(chop) held x
-meas tran e4 find v(trim4) at=2.5u
-meas tran e3 find v(trim3) at=2.5u
-meas tran e2 find v(trim2) at=2.5u
-meas tran e1 find v(trim1) at=2.5u
-meas tran e0 find v(trim0) at=2.5u
+meas tran e4 find v(trim4) at=1.75u
+meas tran e3 find v(trim3) at=1.75u
+meas tran e2 find v(trim2) at=1.75u
+meas tran e1 find v(trim1) at=1.75u
+meas tran e0 find v(trim0) at=1.75u
 let code_85 = (1 - 2 * (e4 gt 0.9)) * (8 * (e3 gt 0.9) + 4 * (e2 gt 0.9) + 2 * (e1 gt 0.9) + (e0 gt 0.9))
 echo "code_85 = $&code_85"
 .endc

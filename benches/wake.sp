@@ -15,8 +15,8 @@
 vdd     vdd   0  {vdd}
 vcm     vcm   0  0.9
 vzero   zero  0  0
-ven     en    0  pwl(0 0 1157n 0 1157.1n {vdd} 5607n {vdd} 5607.1n 0 5657n 0 5657.1n {vdd}
-+                    6107n {vdd} 6107.1n 0 8157n 0 8157.1n {vdd})
+ven     en    0  pwl(0 0 1157n 0 1157.1n {vdd} 5207n {vdd} 5207.1n 0 5257n 0 5257.1n {vdd}
++                    5707n {vdd} 5707.1n 0 7757n 0 7757.1n {vdd})
 
 * half scale, 0.4 V differential about the 0.5 V input common mode
 vsrcp   srcp  0  0.7
@@ -41,7 +41,7 @@ set num_threads=1
 option klu
 
 save v(track) v(chop) v(cmpp) v(cmpn) v(en) i(vdd)
-tran 1n 8.65u 0 0.9n
+tran 1n 8.25u 0 0.9n
 meas tran ioff avg i(vdd) from=0.3u to=1.1u
 let off_ua = -ioff * 1e6
 echo "off_ua = $&off_ua"

@@ -69,16 +69,16 @@ def split(loop_gain):
 # function
 # ---------------------------------------------------------------------------
 
-FUNCTION_SAMPLES = 32
+FUNCTION_START, FUNCTION_SAMPLES = 0.3e-6, 32
 READOUT_DELAY = 20e-9
 
 
 def function(folder):
     vdd = supply(folder)
     record = measure.read_wrdata(os.path.join(folder, "function.txt"), ["track", "chop", "held", "x"])
-    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=1e-6)
+    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=FUNCTION_START)
     if len(held) < FUNCTION_SAMPLES:
-        raise MeasureError(f"{len(held)} held samples after 1 us, {FUNCTION_SAMPLES} needed")
+        raise MeasureError(f"{len(held)} held samples after {FUNCTION_START * 1e6:g} us, {FUNCTION_SAMPLES} needed")
     instants = instants[:FUNCTION_SAMPLES]
     held, sign = held[:FUNCTION_SAMPLES], sign[:FUNCTION_SAMPLES]
     gain, offset, delay, residual = measure.fit_with_delay(record, instants, held, sign)
@@ -117,8 +117,8 @@ def chop_edges(record, vdd):
 # thd
 # ---------------------------------------------------------------------------
 
-REST_START, REST_SAMPLES = 1.0e-6, 16
-TONE_START, TONE_SAMPLES, TONE_CYCLES = 2.8e-6, 128, 13
+REST_START, REST_SAMPLES = 0.3e-6, 16
+TONE_START, TONE_SAMPLES, TONE_CYCLES = 2.1e-6, 128, 13
 
 
 def thd(folder):
@@ -194,10 +194,10 @@ def check_operating_point(folder):
 # trim
 # ---------------------------------------------------------------------------
 
-UNTRIMMED_WINDOW = (0.2e-6, 1.0e-6)
-TRIMMED_27_WINDOW = (12.8e-6, 14.4e-6)
-GAIN_WINDOW = (14.6e-6, 16.0e-6)
-RELOADED_WINDOW = (0.8e-6, 2.6e-6)
+UNTRIMMED_WINDOW = (0.2e-6, 1.8e-6)
+TRIMMED_27_WINDOW = (11.25e-6, 12.85e-6)
+GAIN_WINDOW = (13.05e-6, 13.85e-6)
+RELOADED_WINDOW = (0.2e-6, 1.8e-6)
 OFFSET_SAMPLES = 16
 
 
@@ -215,7 +215,7 @@ def trim(folder):
         raise MeasureError("the trim did not finish before its offset was measured")
     emit("trim_ok", 1.0 if measure.value_at(record, "ok", TRIMMED_27_WINDOW[0]) > vdd / 2 else 0.0)
 
-    untrimmed = window(instants, UNTRIMMED_WINDOW, minimum=6)
+    untrimmed = window(instants, UNTRIMMED_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
     trimmed = window(instants, TRIMMED_27_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
     straight, crossed = measure.chop_means(held[trimmed], sign[trimmed])
     gain, gain_error = chopped_gain(instants, held, sign, x, (straight + crossed) / 2)

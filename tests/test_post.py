@@ -86,7 +86,7 @@ def test_loop_missing_record_fails(tmp_path):
 # trim
 # ---------------------------------------------------------------------------
 
-def trim_record(windows, gain=0.94, chop_pattern=None, end=16.1e-6, done_at=None):
+def trim_record(windows, gain=0.94, chop_pattern=None, end=13.9e-6, done_at=None):
     """Held samples on the sequencer's grid.
 
     windows map (start, stop) to an input-referred offset, a DC input and
@@ -128,15 +128,15 @@ NINE_CROSSED = [1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1]
 def write_trim(folder, untrimmed, trimmed, cold, hot, codes=(5, 5, 5), reversing=(0.0, 0.0, 0.0, 0.0),
                patterns=(BALANCED, BALANCED, BALANCED)):
     """Records of the three runs; reversing holds d of the untrimmed, 27, -40 and 85 C windows."""
-    time, columns = trim_record({(0.2e-6, 1.0e-6): (untrimmed, 0.0, reversing[0]),
-                                 (1.0e-6, 14.4e-6): (trimmed, 0.0, reversing[1]),
-                                 (14.4e-6, 16.1e-6): (trimmed, 0.4, reversing[1])},
-                                chop_pattern=patterns[0], done_at=12.3e-6)
+    time, columns = trim_record({(0.2e-6, 1.8e-6): (untrimmed, 0.0, reversing[0]),
+                                 (1.8e-6, 12.85e-6): (trimmed, 0.0, reversing[1]),
+                                 (12.85e-6, 13.9e-6): (trimmed, 0.4, reversing[1])},
+                                chop_pattern=patterns[0], end=13.9e-6, done_at=11.2e-6)
     write_columns(folder / "trim_27.txt", time,
                   [columns[name] for name in ("track", "chop", "held", "x", "done", "ok")])
     for name, offset, part, pattern in (("m40", cold, reversing[2], patterns[1]),
                                         ("85", hot, reversing[3], patterns[2])):
-        time, columns = trim_record({(0.0, 2.6e-6): (offset, 0.0, part)}, chop_pattern=pattern, end=2.6e-6)
+        time, columns = trim_record({(0.0, 2.0e-6): (offset, 0.0, part)}, chop_pattern=pattern, end=2.0e-6)
         write_columns(folder / f"trim_{name}.txt", time,
                       [columns[key] for key in ("track", "chop", "held", "x")])
     (folder / "run.log").write_text(
