@@ -202,8 +202,10 @@ two chop states differ by 1.09 mV, so d, half of it, is 0.54 mV. The switch
 block runs estimate its sigma at about 0.34 mV.
 
 The receiver's demodulation turns this part into a fixed offset of the signal,
-which no trim of the amplifier can remove, and the offset rows, which average
-16 samples of both chop states, see only the imbalance between the states.
+which no trim of the amplifier can remove. The offset rows take the mean of
+the two chop states' means over 16 samples, so this part stays out of them,
+and the trim bench prints it beside each offset as d (d_27_mv, d_m40_mv,
+d_85_mv and d_untrimmed_mv, with d_mv the largest of the trimmed three).
 The trim suffers more. With no noise in the transient, the two states
 quantize to two codes, and a 16-sample sum reads zero whenever they straddle
 a code edge. The search reads a zero sum as negative, so its decisions move
