@@ -36,7 +36,9 @@ the amplifier is not drawn yet, and the model is not built yet. The corners
 are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
 and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples at tt.
 Rows that are not met, or not built, stand in `signoff/pending` with their
-reasons.
+reasons. The benches were shortened, the trim offsets taken as balanced means
+and the project row startup_track added after those runs (section 7), and
+Table 1 has not been rerun since.
 
 Table 1. Results (schematic, whole sign-off run)
 
@@ -129,21 +131,75 @@ Table 3 lists the sources.
 
 ## 7. Benches
 
-Table 4 lists the benches with the wall time of one run at tt on one core, at
-the tolerances they keep (ngspice defaults with KLU, 1 ns maximum step),
-measured with other runs sharing the machine's 8 cores. A whole sign-off runs
-the benches of every corner and mismatch sample in parallel and takes about an
-hour on 8 cores; the trim samples are the longest part.
+The benches that run the macro with its controller (function, thd, wake,
+startup and trim) include benches/harness.spice, which holds the clock, the
+controller and the SAR stand-in. The stand-in's readout, rail and hold-copy
+switches are conductances with smooth gates in time, and valid is a second
+digital clock, so the stand-in adds no breakpoints to the transient. It still
+loads the macro as a SAR does: after each sampling instant the DAC plates go
+to vcm for the readout and then to a rail by the sample's sign, through
+1 kΩ, and each comparator plate carries 30 fF. These benches keep the
+ngspice defaults with KLU and a 0.9 ns maximum step, because a 1 ns step from
+a clock edge lands exactly on the controller's next output change, which
+once failed to converge in the startup bench. The other benches keep a 1 ns
+maximum step.
 
-| Bench | Purpose | CPU |
-|-------|---------|-----|
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 1 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 3.6 min |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 18 s |
-| thd | offset from 16 samples at rest, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 13 min |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 4.2 min |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 5 min |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 45 s |
-| trim | controller trim at 27 °C, code reloaded at -40 and 85 °C, 16 held samples each; untrimmed offset and gain in both chop states | 13 min a sample |
-| headroom | operating point of the macro with the inputs at common mode (design run, no row) | a few seconds |
-| trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | a few seconds |
-| logic | the controller's self-checking bench and Icarus reset test | about 30 s |
+Table 4 lists the benches with the CPU time (user time) of one run at tt,
+measured with `signoff sim` on this branch while other jobs kept the
+machine's 8 cores loaded (load average near 20), the number of runs in a
+whole sign-off, counting each planted fault's reruns of its row at the four
+corners, and the core-minutes that these add up to on the same loaded
+machine.
+
+Table 4. Benches
+
+| Bench | Purpose | CPU a run | Runs | Core-minutes |
+|-------|---------|-----------|------|--------------|
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.4 min | 4 | 9.6 |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 15 s | 4 + 4 (tail-mirror fault) | 2.0 |
+| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 10.3 min | 4 | 41.3 |
+| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.6 min | 4 | 14.3 |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 4.3 min | 4 | 17.3 |
+| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 24 s | 4 + 4 (start-up fault) | 3.2 |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 9 s | 4 | 0.6 |
+| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 12.2 min a sample | 10 | 122.3 |
+| static | driver offset in both chop states from operating points (design run, no row) | 7 s | 4 | 0.5 |
+| trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | 9 s | 4 | 0.6 |
+| headroom | operating point of the macro with the inputs at common mode (design run, no row) | 4 s | 4 | 0.3 |
+| logic | the controller's self-checking bench and Icarus reset test | 31 s | 1 + 1 (PRBS fault) | 1.0 |
+| total | | | 60 | 213 |
+
+Measured the same way and at the same time, the benches before this change
+(commit aad954d) add up to 271 core-minutes, against the 140 that the last
+whole sign-off took, which puts a whole sign-off now at about 110
+core-minutes. The Newton iteration counts of the same runs do not depend on
+the machine's load. They fall by 28 % for a trim sample (sample 2 before, sample 1 after), 25 % for function,
+21 % for wake, 17 % for startup and 15 % for thd, which puts a whole
+sign-off at about 100 core-minutes. Its longest single run is one trim
+sample, so it fits within 30 minutes on 8 cores. No whole sign-off has been
+run on these benches yet.
+
+Table 5 compares the figures at tt of the changed benches with runs of
+commit aad954d. Trim figures are those of mismatch sample 1, and both trim
+columns are read with the balanced mean.
+
+Table 5. Figures at tt before and after the bench changes (schematic)
+
+| Figure | Before | After |
+|--------|--------|-------|
+| function.error_mv | 0.0955 | 0.1103 |
+| function.idd_ma | 1.4696 | 1.4652 |
+| thd.thd_dbc | -78.22 | -78.13 |
+| wake.error_mv | 0.0038 | 0.0086 |
+| wake.off_ua | 0.00071 | 0.00071 |
+| startup.error_mv | 0.0020 | 0.0071 |
+| trim.untrimmed_mv | 3.1927 | 3.1926 |
+| trim.offset_27_mv, _m40_mv, _85_mv | 0.1838, 0.0365, 0.2615 | 0.1834, 0.0364, 0.2618 |
+| trim.d_mv | 0.0389 | 0.0388 |
+
+The function bench now fits its 32 samples from 0.3 µs instead of 1 µs, which
+alone moves its error to 0.1008 mV. At a constant input the held samples of
+one chop state now spread by about 15 µV instead of 7 µV, following the sign
+of the sample before. This accounts for the rest of the change in function,
+wake and startup. Reading out later, shortening the rail phase and driving
+the plates through 50 Ω each left it unchanged, and its cause is not known.
