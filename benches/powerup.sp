@@ -40,7 +40,6 @@ save v(dacp) v(dacn)
 op
 let settled = v(dacp) - v(dacn)
 echo "settled_v = $&settled"
-set settled_v = "$&settled"
 
 * the ramp from 0 V
 alterparam from_zero=1
@@ -49,7 +48,8 @@ option klu
 tran 1n 6u uic
 meas tran ramped_p find v(dacp) at=6u
 meas tran ramped_n find v(dacn) at=6u
-let error_mv = 1000 * abs(ramped_p - ramped_n - ($settled_v))
+* the operating point's plot is op1, and a printed copy would keep 6 digits
+let error_mv = 1000 * abs(ramped_p - ramped_n - op1.settled)
 print error_mv
 .endc
 .end

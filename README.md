@@ -173,11 +173,11 @@ Measured the same way and at the same time, the benches before this change
 (commit aad954d) add up to 271 core-minutes, against the 140 that the last
 whole sign-off took, which puts a whole sign-off now at about 110
 core-minutes. The Newton iteration counts of the same runs do not depend on
-the machine's load. They fall by 28 % for a trim sample (sample 2 before, sample 1 after), 25 % for function,
-21 % for wake, 17 % for startup and 15 % for thd, which puts a whole
-sign-off at about 100 core-minutes. Its longest single run is one trim
-sample, so it fits within 30 minutes on 8 cores. No whole sign-off has been
-run on these benches yet.
+the machine's load. They fall by 28 % for a trim sample (sample 2 before,
+sample 1 after), 25 % for function, 21 % for wake, 17 % for startup and 15 %
+for thd, which puts a whole sign-off at about 100 core-minutes. Its longest
+single run is one trim sample, so it fits within 30 minutes on 8 cores. No
+whole sign-off has been run on these benches yet.
 
 Table 5 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
