@@ -194,6 +194,8 @@ def check_operating_point(folder):
 # trim
 # ---------------------------------------------------------------------------
 
+# The search starts at 0.2 us and holds the code at 0 for its first 18
+# samples, so the untrimmed offset is read from them.
 UNTRIMMED_WINDOW = (0.2e-6, 1.8e-6)
 TRIMMED_27_WINDOW = (11.25e-6, 12.85e-6)
 GAIN_WINDOW = (13.05e-6, 13.85e-6)
