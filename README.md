@@ -204,7 +204,7 @@ of the sample before. This accounts for the rest of the change in function,
 wake and startup. Reading out later, shortening the rail phase and driving
 the plates through 50 Ω each left it unchanged, and its cause is not known.
 At ss and -40 °C, design runs of the final startup, function and wake benches
-converged and read 0.0028, 0.133 and 0.0047 mV, and the powerup bench read
-0.0002 mV at the three corners other than tt and 697 mV at tt with the
-start-up fault planted (735 mV at ss and -40 °C; at 85 °C the fault starts
-up anyway).
+converged and read 0.0028, 0.133 and 0.0047 mV. The powerup bench read at most
+0.0005 mV at the three corners other than tt, and 697 mV at tt and 735 mV at
+ss and -40 °C with the start-up fault planted. At 85 °C the faulty bias still
+starts, so the fault shows at tt and -40 °C only.
