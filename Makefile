@@ -12,7 +12,7 @@ PYTHON   ?= python3
 export TMPDIR := /tmp
 export PIP_ROOT_USER_ACTION := ignore
 
-.PHONY: all setup sim check test signoff trim gmid logic-figures clean
+.PHONY: all setup sim check test signoff trim gmid layout logic-figures clean
 
 all: setup ctl
 
@@ -68,6 +68,11 @@ trim: all
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+# the drawn amplifier and its extraction
+layout: setup
+	$(PYTHON) layout/amplifier.py --out build/layout/amplifier.gds
+	signoff extract signoff/amplifier.toml amplifier
 
 # the logic bench's figures for signoff's command bench
 logic-figures: ctl

@@ -182,12 +182,4 @@ xt2    s2    b1 b2 trim2 sgx sgb vdd vss amplifier_trim_cell
 xt3    s3    b1 b2 trim3 sgx sgb vdd vss amplifier_trim_cell
 xth    sh    b1 b2 half1 hsx hsb vdd vss amplifier_trim_cell
 
-* wire estimates
-cwb1   b1    vss 20f   $ wire estimate
-cwb2   b2    vss 20f   $ wire estimate
-cwa1   a1    vss 10f   $ wire estimate
-cwa2   a2    vss 10f   $ wire estimate
-cwop   outp  vss 20f   $ wire estimate
-cwon   outn  vss 20f   $ wire estimate
-cwt    tail  vss 20f   $ wire estimate
 .ends amplifier
