@@ -66,11 +66,14 @@ class Drawing:
     met2 track of its net in the channel above the row, and nets that reach
     several rows, and the ports, run on met3 trunks at the left."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, spaced=()):
         self.cell = gdstk.Cell(name)
         self.ports = ports
+        self.spaced = set(spaced)
         self.columns = []
         self.tracks = defaultdict(list)
+        self.reach = defaultdict(list)
+        self.keepout = []
         self.row_base = 0
 
     def box(self, layer, x0, y0, x1, y1):
@@ -86,13 +89,14 @@ class Drawing:
         self.columns.append((net, x, y, layer))
 
     def finish_row(self, top):
-        """Tracks of this row's nets, and each column up to its track."""
-        counts = defaultdict(int)
-        for net, *_ in self.columns:
-            counts[net] += 1
-        nets = sorted(counts)
+        """Tracks of this row's nets, and each column up to its track. The
+        sensitive nets get an empty track beside them."""
+        nets = sorted({net for net, *_ in self.columns})
         base = top + 600
-        level = {net: base + TRACK_PITCH // 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        level, position = {}, base + TRACK_PITCH // 2
+        for net in nets:
+            level[net] = position
+            position += TRACK_PITCH * (2 if net in self.spaced else 1)
         spans = defaultdict(list)
         for net, x, y, layer in self.columns:
             track = level[net]
@@ -110,31 +114,50 @@ class Drawing:
                 self.square("via2", x, track, 200)
         for net in nets:
             self.tracks[net].append((level[net], min(spans[net]), max(spans[net])))
+            self.reach[net] += spans[net]
         self.columns = []
-        self.row_base = base + len(nets) * TRACK_PITCH + ROW_GAP
+        self.row_base = position + ROW_GAP
         return self.row_base
+
+    def trunk_places(self, trunked):
+        """Each trunk as near the middle of its terminals as the others allow."""
+        placed, places = [], {}
+        for net in sorted(trunked, key=lambda net: (net not in self.spaced, net)):
+            levels = [level for level, *_ in self.tracks[net]]
+            low, high = min(levels) - 250, max(max(levels) + 250, min(levels) + 1250)
+            xs = sorted(self.reach[net])
+            wanted = snap(xs[len(xs) // 2])
+
+            def free(x):
+                for other, other_low, other_high, spaced in placed:
+                    apart = 2 * TRUNK_PITCH if spaced or net in self.spaced else TRUNK_PITCH
+                    if low < other_high + 500 and other_low < high + 500 and abs(x - other) < apart:
+                        return False
+                return not any(x0 < x < x1 and low < y1 and y0 < high for x0, y0, x1, y1 in self.keepout)
+
+            x = next(x for step in range(2000) for x in (wanted - step * 200, wanted + step * 200) if free(x))
+            placed.append((x, low, high, net in self.spaced))
+            places[net] = (x, low, high)
+        return places
 
     def finish(self):
         """Trunks for the nets that span rows, and the port labels."""
-        rows = {net: len(found) for net, found in self.tracks.items()}
-        trunked = sorted(net for net in self.tracks if rows[net] > 1 or net in self.ports)
-        trunk_x = {net: -2000 - index * TRUNK_PITCH for index, net in enumerate(trunked)}
+        missing = [port for port in self.ports if port not in self.tracks]
+        if missing:
+            raise SystemExit(f"ports with no wire: {' '.join(missing)}")
+        trunked = [net for net, found in self.tracks.items() if len(found) > 1 or net in self.ports]
+        places = self.trunk_places(trunked)
         for net, found in self.tracks.items():
             for level, left, right in found:
-                if net in trunk_x:
-                    left = min(left, trunk_x[net])
-                    self.square("via2", trunk_x[net], level, 200)
+                if net in places:
+                    x = places[net][0]
+                    left, right = min(left, x), max(right, x)
+                    self.square("via2", x, level, 200)
                 self.box("met2", left - 200, level - TRACK_WIDTH // 2, right + 200, level + TRACK_WIDTH // 2)
-        for net, x in trunk_x.items():
-            levels = [level for level, *_ in self.tracks[net]]
-            low, high = min(levels) - 250, max(levels) + 250
-            high = max(high, low + 1500)
+        for net, (x, low, high) in places.items():
             self.box("met3", x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)
             if net in self.ports:
                 self.cell.add(gdstk.Label(net, (x / 1000, (low + 400) / 1000), layer=LABEL["met3"][0], texttype=LABEL["met3"][1]))
-        missing = [port for port in self.ports if port not in trunk_x]
-        if missing:
-            raise SystemExit(f"ports with no wire: {' '.join(missing)}")
 
 
 # ---------------------------------------------------------------------------
@@ -285,11 +308,15 @@ def capacitor(top_net, bottom_net, side):
         plate = (x, y, x + side + 2 * CAP_MARGIN, y + side + 2 * CAP_MARGIN)
         capm = (x + CAP_MARGIN, y + CAP_MARGIN, x + CAP_MARGIN + side, y + CAP_MARGIN + side)
         drawing.box("met3", *plate)
+        drawing.keepout.append((plate[0] - 1600, plate[1] - 1600, plate[2] + 1600, 10 ** 9))
         drawing.box("capm", *capm)
-        drawing.box("met4", *capm)
-        steps = range(capm[0] + 500, capm[2] - 600, 800)
-        for vx in steps:
-            for vy in range(capm[1] + 500, capm[3] - 600, 800):
+
+        # Magic counts met4 over capm as met4 to met3 wiring, so the top
+        # plate is reached by a strip along one edge only
+        strip = capm[3] - 1600
+        drawing.box("met4", capm[0], strip, capm[2], capm[3])
+        for vx in range(capm[0] + 500, capm[2] - 600, 800):
+            for vy in (strip + 400, strip + 1000):
                 drawing.box("via3", vx, vy, vx + 200, vy + 200)
         drawing.column(bottom_net, x + 600, plate[3] - 10, "met3")
         drawing.column(top_net, capm[2] - 600, capm[3] - 10, "met4")
@@ -304,6 +331,7 @@ def capacitor(top_net, bottom_net, side):
 # ---------------------------------------------------------------------------
 
 PORTS = "sp sn outp outn cmc ibamp ibtrim en trim4 trim3 trim2 trim1 trim0 half1 half0 vdd vss".split()
+SENSITIVE = ["b1", "b2", "a1", "a2", "outp", "outn", "zb1", "zb2", "sp", "sn"]
 TRIM_CELLS = [("xt0", "s0", "trim0", "sgx", "sgb"), ("xt1", "s1", "trim1", "sgx", "sgb"), ("xt2", "s2", "trim2", "sgx", "sgb"),
               ("xt3", "s3", "trim3", "sgx", "sgb"), ("xth", "sh", "half1", "hsx", "hsb")]
 
@@ -330,8 +358,54 @@ def trim_row(units, dummy_left, dummy_right, length=4000):
 
 
 def amplifier():
-    drawing = Drawing("amplifier", PORTS)
+    drawing = Drawing("amplifier", PORTS, SENSITIVE)
     y = 0
+
+    # trim DAC, one array in two rows with dummies at the ends
+    first = [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s1", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
+        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s2", 4000)] * 2
+    second = [("s2", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
+        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2
+    x, top = group(drawing, 0, y, [trim_row([("s0", 4000)] + first + [("ibtrim", 4000)], "s0", "ibtrim")], True, "vdd", lvt=True)
+    y = drawing.finish_row(top)
+    x, top = group(drawing, 0, y, [trim_row([("sh", 8000)] + second, "sh", "vdd", 8000)], True, "vdd", lvt=True)
+    y = drawing.finish_row(top)
+
+    # logic: trim steering first, then buffers and clamps
+    steering, plogic, nlogic = [], [], []
+    for name, source, on, sign, sign_bar in TRIM_CELLS:
+        onb, onx, steer = f"{name}/onb", f"{name}/onx", f"{name}/steer"
+        steering += [device("b1", sign, steer, 420, 250), device("b2", sign_bar, steer, 420, 250)]
+        plogic += [device(onb, on, "vdd", 840, 250), device(onx, onb, "vdd", 840, 250),
+                   device(steer, onb, source, 420, 250), device("vss", onx, source, 420, 250)]
+        nlogic += [device(onb, on, "vss", 420, 150), device(onx, onb, "vss", 420, 150)]
+    plogic += [device("enb", "en", "vdd", 840, 250), device("enx", "enb", "vdd", 1680, 250),
+               device("ibamp", "enx", "vdd", 420, 250), device("fref", "enx", "vdd", 420, 250),
+               device("ibtrim", "enx", "vdd", 420, 250), device("vbp", "enx", "vdd", 420, 250),
+               device("sgb", "trim4", "vdd", 840, 250), device("sgx", "sgb", "vdd", 840, 250),
+               device("hsb", "half0", "vdd", 840, 250), device("hsx", "hsb", "vdd", 840, 250)]
+    nlogic += [device("enb", "en", "vss", 420, 150), device("enx", "enb", "vss", 840, 150),
+               device("vbn", "enb", "vss", 420, 150), device("sgb", "trim4", "vss", 420, 150),
+               device("sgx", "sgb", "vss", 420, 150), device("hsb", "half0", "vss", 420, 150),
+               device("hsx", "hsb", "vss", 420, 150)]
+    clamps = [device("b1", "enb", "vss", 420, 150), device("b2", "enb", "vss", 420, 150)]
+    x, top = group(drawing, 0, y, steering + plogic, True, "vdd")
+    x, high = group(drawing, x + GROUP_GAP, y, nlogic + clamps, False, "vss")
+    y = drawing.finish_row(max(top, high))
+
+    # power switch, alone so that its 20 um fingers lengthen no other columns
+    x, top = group(drawing, 0, y, [device("vsw", "enb", "vdd", 400000, 350, 20)], True, "vdd")
+    y = drawing.finish_row(top)
+
+    # bias mirror, tail and feeds; output pfets and their diode
+    tail = ([("ibamp", 500)] * 11, ["ibamp", "vdd"] + ["tail", "vdd"] * 5, 10000)
+    feed = ([("fref", 2000)] * 2, ["a1", "vdd", "a2"], 10000)
+    bias = [tail, device("vbn", "ibamp", "vdd", 5000, 500), feed, device("fref", "fref", "vdd", 10000, 2000)]
+    x, top = group(drawing, 0, y, bias, True, "vdd")
+    outputs = [device("outn", "a1", "vsw", 300000, 350, 30), device("pmid", "pmid", "vdd", 5700, 350),
+               device("outp", "a2", "vsw", 300000, 350, 30)]
+    x, high = group(drawing, x + GROUP_GAP, y, outputs, True, "vdd", lvt=True)
+    y = drawing.finish_row(max(top, high))
 
     # first stage loads, floating nfets with their diode, output nfets
     loads = ([("cmc", 4000)] * 4, ["b1", "vss", "b2", "vss", "b1"], 8000)
@@ -344,47 +418,6 @@ def amplifier():
     output = [device("outn", "b1", "vss", 75000, 500, 15), feeds, references, device("outp", "b2", "vss", 75000, 500, 15)]
     x, high = group(drawing, x + GROUP_GAP, y, output, False, "vss", lvt=True)
     y = drawing.finish_row(max(top, high))
-
-    # logic: enable, sign and trim cell buffers, clamps and switches
-    nlogic = [device("enb", "en", "vss", 420, 150), device("enx", "enb", "vss", 840, 150),
-              device("b1", "enb", "vss", 420, 150), device("b2", "enb", "vss", 420, 150), device("vbn", "enb", "vss", 420, 150),
-              device("sgb", "trim4", "vss", 420, 150), device("sgx", "sgb", "vss", 420, 150),
-              device("hsb", "half0", "vss", 420, 150), device("hsx", "hsb", "vss", 420, 150)]
-    plogic = [device("enb", "en", "vdd", 840, 250), device("enx", "enb", "vdd", 1680, 250),
-              device("ibamp", "enx", "vdd", 420, 250), device("fref", "enx", "vdd", 420, 250),
-              device("ibtrim", "enx", "vdd", 420, 250), device("vbp", "enx", "vdd", 420, 250),
-              device("sgb", "trim4", "vdd", 840, 250), device("sgx", "sgb", "vdd", 840, 250),
-              device("hsb", "half0", "vdd", 840, 250), device("hsx", "hsb", "vdd", 840, 250)]
-    for name, source, on, sign, sign_bar in TRIM_CELLS:
-        onb, onx, steer = f"{name}/onb", f"{name}/onx", f"{name}/steer"
-        nlogic += [device(onb, on, "vss", 420, 150), device(onx, onb, "vss", 420, 150)]
-        plogic += [device(onb, on, "vdd", 840, 250), device(onx, onb, "vdd", 840, 250),
-                   device(steer, onb, source, 420, 250), device("vss", onx, source, 420, 250),
-                   device("b1", sign, steer, 420, 250), device("b2", sign_bar, steer, 420, 250)]
-    x, top = group(drawing, 0, y, nlogic, False, "vss")
-    x, high = group(drawing, x + GROUP_GAP, y, plogic, True, "vdd")
-    y = drawing.finish_row(max(top, high))
-
-    # bias mirror, tail, feeds, power switch; output pfets and their diode
-    tail = ([("ibamp", 500)] * 11, ["ibamp", "vdd"] + ["tail", "vdd"] * 5, 10000)
-    feed = ([("fref", 2000)] * 2, ["a1", "vdd", "a2"], 10000)
-    bias = [tail, device("vbn", "ibamp", "vdd", 5000, 500), feed, device("fref", "fref", "vdd", 10000, 2000),
-            device("vsw", "enb", "vdd", 400000, 350, 20)]
-    x, top = group(drawing, 0, y, bias, True, "vdd")
-    outputs = [device("outn", "a1", "vsw", 300000, 350, 30), device("pmid", "pmid", "vdd", 5700, 350),
-               device("outp", "a2", "vsw", 300000, 350, 30)]
-    x, high = group(drawing, x + GROUP_GAP, y, outputs, True, "vdd", lvt=True)
-    y = drawing.finish_row(max(top, high))
-
-    # trim DAC, one array in two rows with dummies at the ends
-    first = [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s1", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
-        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s2", 4000)] * 2
-    second = [("s2", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
-        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2
-    x, top = group(drawing, 0, y, [trim_row([("s0", 4000)] + first + [("ibtrim", 4000)], "s0", "ibtrim")], True, "vdd", lvt=True)
-    y = drawing.finish_row(top)
-    x, top = group(drawing, 0, y, [trim_row([("sh", 8000)] + second, "sh", "vdd", 8000)], True, "vdd", lvt=True)
-    y = drawing.finish_row(top)
 
     # floating pfets beside their diode, nulling resistors
     x, top = group(drawing, 0, y, [device("b1", "vbp", "a1", 6000, 350)], True, "a1", lvt=True)
