@@ -14,7 +14,7 @@ export PIP_ROOT_USER_ACTION := ignore
 
 .PHONY: all setup sim check test signoff trim gmid layout logic-figures clean
 
-all: setup ctl
+all: setup ctl build/layout/amplifier.gds
 
 include mk/logic.mk
 include mk/crossed.mk
@@ -70,6 +70,9 @@ gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # the drawn amplifier and its extraction
+build/layout/amplifier.gds: layout/amplifier.py build/.setup
+	$(PYTHON) layout/amplifier.py --out $@
+
 layout: setup
 	$(PYTHON) layout/amplifier.py --out build/layout/amplifier.gds
 	signoff extract signoff/amplifier.toml amplifier

@@ -398,9 +398,10 @@ def amplifier():
     y = drawing.finish_row(top)
 
     # bias mirror, tail and feeds; output pfets and their diode
-    tail = ([("ibamp", 500)] * 11, ["ibamp", "vdd"] + ["tail", "vdd"] * 5, 10000)
+    tail = ([("ibamp", 500)] * 10, ["vdd", "tail"] * 5 + ["vdd"], 10000)
     feed = ([("fref", 2000)] * 2, ["a1", "vdd", "a2"], 10000)
-    bias = [tail, device("vbn", "ibamp", "vdd", 5000, 500), feed, device("fref", "fref", "vdd", 10000, 2000)]
+    bias = [device("ibamp", "ibamp", "vdd", 10000, 500), tail, device("vbn", "ibamp", "vdd", 5000, 500),
+            feed, device("fref", "fref", "vdd", 10000, 2000)]
     x, top = group(drawing, 0, y, bias, True, "vdd")
     outputs = [device("outn", "a1", "vsw", 300000, 350, 30), device("pmid", "pmid", "vdd", 5700, 350),
                device("outp", "a2", "vsw", 300000, 350, 30)]
