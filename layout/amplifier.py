@@ -393,10 +393,6 @@ def amplifier():
     x, high = group(drawing, x + GROUP_GAP, y, nlogic + clamps, False, "vss")
     y = drawing.finish_row(max(top, high))
 
-    # power switch, alone so that its 20 um fingers lengthen no other columns
-    x, top = group(drawing, 0, y, [device("vsw", "enb", "vdd", 400000, 350, 20)], True, "vdd")
-    y = drawing.finish_row(top)
-
     # bias mirror, tail and feeds; output pfets and their diode
     tail = ([("ibamp", 500)] * 10, ["vdd", "tail"] * 5 + ["vdd"], 10000)
     feed = ([("fref", 2000)] * 2, ["a1", "vdd", "a2"], 10000)
@@ -418,10 +414,11 @@ def amplifier():
     references = ([("nmid", 500)] * 2, ["nmid", "vss", "vbp"], 1430)
     output = [device("outn", "b1", "vss", 75000, 500, 15), feeds, references, device("outp", "b2", "vss", 75000, 500, 15)]
     x, high = group(drawing, x + GROUP_GAP, y, output, False, "vss", lvt=True)
-    y = drawing.finish_row(max(top, high))
+    top = max(top, high)
 
     # floating pfets beside their diode, nulling resistors
-    x, top = group(drawing, 0, y, [device("b1", "vbp", "a1", 6000, 350)], True, "a1", lvt=True)
+    x, high = group(drawing, x + GROUP_GAP, y, [device("b1", "vbp", "a1", 6000, 350)], True, "a1", lvt=True)
+    top = max(top, high)
     x, high = group(drawing, x + GROUP_GAP, y, [device("vbp", "vbp", "pmid", 6000, 350)], True, "pmid", lvt=True)
     top = max(top, high)
     x, high = group(drawing, x + GROUP_GAP, y, [device("b2", "vbp", "a2", 6000, 350)], True, "a2", lvt=True)
@@ -439,7 +436,10 @@ def amplifier():
     for top_net, bottom_net in (("outn", "zb1"), ("outp", "zb2")):
         right, high = capacitor(top_net, bottom_net, 24500)(drawing, x + GROUP_GAP + 1000, y)
         x, top = right, max(top, high)
-    drawing.finish_row(top)
+
+    # power switch; vsw is quiet, so its long columns cost nothing
+    x, high = group(drawing, x + GROUP_GAP + 1000, y, [device("vsw", "enb", "vdd", 400000, 350, 20)], True, "vdd")
+    drawing.finish_row(max(top, high))
     drawing.finish()
     return drawing.cell
 
