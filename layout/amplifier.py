@@ -427,11 +427,14 @@ def amplifier():
     x, high = group(drawing, x + GROUP_GAP, y, resistors, False, "vss")
     y = drawing.finish_row(max(top, high))
 
-    # input pair, ABBA and BAAB with dummies; Miller capacitors
-    pair = [([("b1", 1000), ("sp", 1000), ("sn", 1000), ("sn", 1000), ("sp", 1000), ("b1", 1000)],
-             ["b1", "b1", "tail", "b2", "tail", "b1", "b1"], 60000),
-            ([("b2", 1000), ("sn", 1000), ("sp", 1000), ("sp", 1000), ("sn", 1000), ("b2", 1000)],
-             ["b2", "b2", "tail", "b1", "tail", "b2", "b2"], 60000)]
+    # input pair, ABBA and BAAB between dummies; Miller capacitors
+    # The dummies sit in diffusions of their own, tied to tail, because
+    # dummies sharing the end strips loaded b1 and b2 with their gates.
+    dummy = device("tail", "tail", "tail", 60000, 1000)
+    pair = [dummy,
+            ([("sp", 1000), ("sn", 1000), ("sn", 1000), ("sp", 1000)], ["b1", "tail", "b2", "tail", "b1"], 60000),
+            ([("sn", 1000), ("sp", 1000), ("sp", 1000), ("sn", 1000)], ["b2", "tail", "b1", "tail", "b2"], 60000),
+            dummy]
     x, top = group(drawing, 0, y, pair, True, "tail", lvt=True)
     for top_net, bottom_net in (("outn", "zb1"), ("outp", "zb2")):
         right, high = capacitor(top_net, bottom_net, 24500)(drawing, x + GROUP_GAP + 1000, y)
