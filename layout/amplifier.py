@@ -337,8 +337,9 @@ TRIM_CELLS = [("xt0", "s0", "trim0", "sgx", "sgb"), ("xt1", "s1", "trim1", "sgx"
 
 
 def trim_row(units, dummy_left, dummy_right, length=4000):
-    """One row of the trim DAC: (drain, gate length) units sharing vdd strips,
-    a single at each end, with a dummy tied to the end strip's net."""
+    """One row of the trim DAC: (drain, gate length) units sharing vdd strips.
+    A lone unit can stand at either end, and each dummy is tied to the net of
+    the end strip beside it."""
     fingers, strips = [(dummy_left, length)], [dummy_left]
     for index, (drain, size) in enumerate(units):
         if index == 0:
@@ -357,19 +358,25 @@ def trim_row(units, dummy_left, dummy_right, length=4000):
     return fingers, strips, 1000
 
 
+def trim_rows():
+    """The DAC's unit sources and diodes, pairs sharing their drain strips."""
+    unit = 4000
+    first = [("s3", unit)] * 2 + [("ibtrim", unit)] * 2 + [("s1", unit)] * 2 + [("ibtrim", unit)] * 2 \
+        + [("s3", unit)] * 2 + [("ibtrim", unit)] * 2 + [("s2", unit)] * 2
+    second = [("s2", unit)] * 2 + [("ibtrim", unit)] * 2 + [("s3", unit)] * 2 + [("ibtrim", unit)] * 2 \
+        + [("s3", unit)] * 2 + [("ibtrim", unit)] * 2
+    return [trim_row([("s0", unit)] + first + [("ibtrim", unit)], "s0", "ibtrim"),
+            trim_row([("sh", 2 * unit)] + second, "sh", "vdd", 2 * unit)]
+
+
 def amplifier():
     drawing = Drawing("amplifier", PORTS, SENSITIVE)
     y = 0
 
     # trim DAC, one array in two rows with dummies at the ends
-    first = [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s1", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
-        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s2", 4000)] * 2
-    second = [("s2", 4000)] * 2 + [("ibtrim", 4000)] * 2 + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2 \
-        + [("s3", 4000)] * 2 + [("ibtrim", 4000)] * 2
-    x, top = group(drawing, 0, y, [trim_row([("s0", 4000)] + first + [("ibtrim", 4000)], "s0", "ibtrim")], True, "vdd", lvt=True)
-    y = drawing.finish_row(top)
-    x, top = group(drawing, 0, y, [trim_row([("sh", 8000)] + second, "sh", "vdd", 8000)], True, "vdd", lvt=True)
-    y = drawing.finish_row(top)
+    for row in trim_rows():
+        x, top = group(drawing, 0, y, [row], True, "vdd", lvt=True)
+        y = drawing.finish_row(top)
 
     # logic: trim steering first, then buffers and clamps
     steering, plogic, nlogic = [], [], []
