@@ -30,9 +30,13 @@ through d_cosim and Verilator.
 Table 1 lists the specification's rows as the whole sign-off run,
 `signoff run signoff/ocavo_drive.toml` through `make check` in a fresh clone,
 read them on commit 7c2ac3e; the run of commit 9b28e41, whose circuits and
-benches are the same, repeated every figure. Every figure comes from the schematic (sky130A models, junction
-areas and estimated wire loads); none comes from an extracted layout, because
-the amplifier is not drawn yet, and the model is not built yet. The corners
+benches are the same, repeated every figure. Every figure in Table 1 comes from
+the schematic (sky130A models, junction areas and estimated wire loads),
+because the amplifier was not drawn at those commits, and the model is not
+built yet. The amplifier is now drawn (layout/amplifier.py), and the benches
+simulate its extraction in place of its schematic. The loop and settle benches
+have been run at every corner on the extracted amplifier (doc/notes_layout.rst,
+section 5), and the whole sign-off has not been repeated on it yet. The corners
 are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
 and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples at tt.
 Rows that are not met, or not built, stand in `signoff/pending` with their
@@ -45,7 +49,7 @@ Table 1. Results (schematic, whole sign-off run)
 | function_typical, demodulated sample error | ≤ 0.8 mV | 0.095 mV | | met |
 | function, every corner | ≤ 0.8 mV | 0.095 mV | 0.121 mV (ss, -40 °C) | met |
 | active_current | ≤ 2.4 mA | 1.47 mA | | met |
-| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, layout pending |
+| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, and on the extracted amplifier (0.563 mV at ss, -40 °C) |
 | settle_35ns (stretch) | ≤ 0.8 mV | 0.105 mV | 0.889 mV (ss, -40 °C) | printed only |
 | thd | ≤ -62 dBc | -78.1 dBc | -78.1 dBc (tt) | met |
 | wake | ≤ 0.8 mV | 0.0035 mV | 0.0035 mV (tt) | met |
@@ -100,7 +104,8 @@ make check
 captured code at -40 and 85 °C, on the mismatch instance that seed 7 draws from
 the kit's tt_mm models (tools/die.py). Its draws are not those of the
 sign-off's sample 7, whose deck is laid out differently. `make gmid` writes the gm/ID tables that
-sized the devices to build/gmid. `make crossed` runs the block decks and the
+sized the devices to build/gmid. `make layout` draws the amplifier to build/layout/amplifier.gds
+and extracts it. `make crossed` runs the block decks and the
 loop, settle, headroom, wake and startup benches at crossed corners outside
 CI, and writes build/crossed/summary.txt (doc/crossed_corners.rst).
 
@@ -124,10 +129,11 @@ Table 3 lists the sources.
 | rtl/ | controller: prbs, sequencer, trim_search, controller, and the d_cosim wrapper ocavo_ctl.v |
 | benches/ | ngspice decks of the sign-off benches, and harness.spice (clock, controller and SAR stand-in) |
 | ocavo/ | measurements of the bench records (measure.py) and the figures printed after each run (post.py) |
-| signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the amplifier's layout script (amplifier.py) and its picture (plot.py) |
+| signoff/ | sign-off configurations of the macro and of the drawn amplifier, the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed) |
 | tools/ | gm/ID tables (gmid.py) and single-die runs (die.py) |
-| doc/ | design notes, design review, block notes, crossed corners |
+| doc/ | design notes, design review, block notes, layout notes, crossed corners |
 
 ## 7. Benches
 
@@ -147,5 +153,6 @@ hour on 8 cores; the trim samples are the longest part.
 | loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 45 s |
 | trim | controller trim at 27 °C, code reloaded at -40 and 85 °C, 16 held samples each; untrimmed offset and gain in both chop states | 13 min a sample |
 | headroom | operating point of the macro with the inputs at common mode (design run, no row) | a few seconds |
+| amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds |
 | trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | a few seconds |
 | logic | the controller's self-checking bench and Icarus reset test | about 30 s |
