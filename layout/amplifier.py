@@ -36,7 +36,7 @@ LAYER = {
     "npc":     (95, 20),
     "lvtn":    (125, 44),
 }
-LABEL = {"met2": (69, 5), "met3": (70, 5)}
+LABEL = {"met3": (70, 5)}
 
 STRIP        = 290    # source/drain strip, one licon column
 TAP          = 410    # guard ring strip
@@ -63,8 +63,8 @@ def snap(value):
 
 class Drawing:
     """Devices are placed in rows. Every terminal rises on its own column to a
-    met2 track of its net in the channel above the row, and nets that reach
-    several rows, and the ports, run on met3 trunks at the left."""
+    met2 track of its net in the channel above the row. Nets that reach
+    several rows, and the ports, run on vertical met3 trunks."""
 
     def __init__(self, name, ports, spaced=()):
         self.cell = gdstk.Cell(name)
@@ -167,7 +167,7 @@ class Drawing:
 def mos(drawing, x, y, width, fingers, strips, pmos):
     """One diffusion: fingers are (gate net, length), strips their source and
     drain nets from the left. Gates are joined by poly bars above the
-    diffusion; a bar of short fingers is contacted beside the diffusion."""
+    diffusion, and a bar of short fingers is contacted beside it."""
     short = min(length for _, length in fingers) < 600
     left = x + (GATE_LEFT if short else 0)
     edges, position = [], left
@@ -202,7 +202,7 @@ def mos(drawing, x, y, width, fingers, strips, pmos):
             runs[-1][1].append(index)
         else:
             runs.append((net, [index]))
-    for number, (net, members) in enumerate(runs):
+    for net, members in runs:
         for index in members:
             finger = edges[index] + STRIP
             drawing.box("poly", finger, y - 130, finger + fingers[index][1], bar + 330)
