@@ -30,7 +30,7 @@ Row   Contents
 1     trim DAC, first half: s0 single, pairs of s3, ibtrim, s1 and s2 units
 2     trim DAC, second half: xmuh (l=8), pairs of s2, ibtrim and s3 units
 3     logic: trim steering switches, trim and enable buffers, clamps
-4     tail mirror and feeds (svt); output pfets xmop1, xmop2 with xdp2 between
+4     tail mirror and feeds (svt), output pfets xmop1, xmop2 with xdp2 between
 5     loads, Monticelli nfets, output nfets, floating pfets, nulling resistors
 6     input pair, Miller capacitors xcb1 and xcb2, power switch xmsw
 ====  ==========================================================================
@@ -47,7 +47,7 @@ both clean).
 ===========  ===================================================================
 Function     Drawing
 ===========  ===================================================================
-mos          one diffusion, strips of 0.29 um with a licon column, li and mcon;
+mos          one diffusion, strips of 0.29 um with a licon column, li and mcon,
              gates joined by a poly bar 0.2 um above the diffusion, contacted
              over a finger for l >= 0.6 um and beside the diffusion otherwise
 ring         tap ring 0.41 um wide, nsdm or psdm, li all round, no licon at

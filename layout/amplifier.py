@@ -400,7 +400,7 @@ def amplifier():
     x, high = group(drawing, x + GROUP_GAP, y, nlogic + clamps, False, "vss")
     y = drawing.finish_row(max(top, high))
 
-    # bias mirror, tail and feeds; output pfets and their diode
+    # bias mirror, tail and feeds, output pfets and their diode
     tail = ([("ibamp", 500)] * 10, ["vdd", "tail"] * 5 + ["vdd"], 10000)
     feed = ([("fref", 2000)] * 2, ["a1", "vdd", "a2"], 10000)
     bias = [device("ibamp", "ibamp", "vdd", 10000, 500), tail, device("vbn", "ibamp", "vdd", 5000, 500),
@@ -434,7 +434,7 @@ def amplifier():
     x, high = group(drawing, x + GROUP_GAP, y, resistors, False, "vss")
     y = drawing.finish_row(max(top, high))
 
-    # input pair, ABBA and BAAB between dummies; Miller capacitors
+    # input pair, ABBA and BAAB between dummies, Miller capacitors
     # The dummies sit in diffusions of their own, tied to tail, because
     # dummies sharing the end strips loaded b1 and b2 with their gates.
     dummy = device("tail", "tail", "tail", 60000, 1000)
@@ -447,7 +447,7 @@ def amplifier():
         right, high = capacitor(top_net, bottom_net, 24500)(drawing, x + GROUP_GAP + 1000, y)
         x, top = right, max(top, high)
 
-    # power switch; vsw is quiet, so its long columns cost nothing
+    # power switch, whose long columns load only the quiet vsw
     x, high = group(drawing, x + GROUP_GAP + 1000, y, [device("vsw", "enb", "vdd", 400000, 350, 20)], True, "vdd")
     drawing.finish_row(max(top, high))
     drawing.finish()
