@@ -175,7 +175,7 @@ psdm.1 (KLayout), resistors        resistor psdm 0.275 um from the ring's      r
                                    p+ implant
 LVS, res_high_po l=3.76 for 3.6    poly.res marker overlapped each head by     marker over the body only, so Magic reads l
                                    80 nm                                       exactly
-settle 0.90 mV at ss, -40 C        160 to 240 fF on outp and outn: Magic       top plate reached along one edge of capm, the
+settle 0.90 mV at ss, -40 C        about 230 fF on outp and outn: Magic        top plate reached along one edge of capm, the
 (first extraction)                 counts met4 over capm as met4 to met3,      switch moved beside the capacitors, trunks
                                    output pfet columns lengthened by the       beside their terminals, an empty track beside
                                    switch's 20 um fingers, trunks in one       each signal track
