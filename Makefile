@@ -12,9 +12,9 @@ PYTHON   ?= python3
 export TMPDIR := /tmp
 export PIP_ROOT_USER_ACTION := ignore
 
-.PHONY: all setup sim check test signoff trim mismatch trimabort noise gmid logic-figures clean
+.PHONY: all setup sim check test signoff trim mismatch trimabort noise gmid layout logic-figures clean
 
-all: setup ctl
+all: setup ctl build/layout/amplifier.gds
 
 include mk/logic.mk
 include mk/crossed.mk
@@ -80,6 +80,14 @@ noise: all
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+# the drawn amplifier and its extraction
+build/layout/amplifier.gds: layout/amplifier.py build/.setup
+	$(PYTHON) layout/amplifier.py --out $@
+
+layout: setup
+	$(PYTHON) layout/amplifier.py --out build/layout/amplifier.gds
+	signoff extract signoff/amplifier.toml amplifier
 
 # the logic bench's figures for signoff's command bench
 logic-figures: ctl

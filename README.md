@@ -30,9 +30,13 @@ through d_cosim and Verilator.
 Table 1 lists the specification's rows as the whole sign-off run,
 `signoff run signoff/ocavo_drive.toml` through `make check` in a fresh clone,
 read them on commit 7c2ac3e; the run of commit 9b28e41, whose circuits and
-benches are the same, repeated every figure. Every figure comes from the schematic (sky130A models, junction
-areas and estimated wire loads); none comes from an extracted layout, because
-the amplifier is not drawn yet, and the model is not built yet. The corners
+benches are the same, repeated every figure. Every figure in Table 1 comes from
+the schematic (sky130A models, junction areas and estimated wire loads),
+because the amplifier was not drawn at those commits, and the model is not
+built yet. The amplifier is now drawn (layout/amplifier.py), and the benches
+simulate its extraction in place of its schematic. The loop and settle benches
+have been run at every corner on the extracted amplifier (doc/notes_layout.rst,
+section 5), and the whole sign-off has not been repeated on it yet. The corners
 are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
 and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples at tt.
 Rows that are not met, or not built, stand in `signoff/pending` with their
@@ -47,7 +51,7 @@ Table 1. Results (schematic, whole sign-off run)
 | function_typical, demodulated sample error | ≤ 0.8 mV | 0.095 mV | | met |
 | function, every corner | ≤ 0.8 mV | 0.095 mV | 0.121 mV (ss, -40 °C) | met |
 | active_current | ≤ 2.4 mA | 1.47 mA | | met |
-| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, layout pending |
+| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, and on the extracted amplifier (0.563 mV at ss, -40 °C) |
 | settle_35ns (stretch) | ≤ 0.8 mV | 0.105 mV | 0.889 mV (ss, -40 °C) | printed only |
 | thd | ≤ -62 dBc | -78.1 dBc | -78.1 dBc (tt) | met |
 | wake | ≤ 0.8 mV | 0.0035 mV | 0.0035 mV (tt) | met |
@@ -111,6 +115,7 @@ Table 3. Design runs
 | `make mismatch` | static bench (benches/static.sp) on 100 mismatch samples at tt: offset, chop-reversing part and the offset moved by a ±50 mV input common-mode shift | doc/mismatch.rst, generated |
 | `make trimabort` | controller trim with en dropped in the bit-4 step, transistors at tt | doc/design_review.rst, R8 |
 | `make noise` | closed-loop .noise estimate at the DAC plates at every corner | doc/design_notes.rst, 3.17 |
+| `make layout` | draws the amplifier to build/layout/amplifier.gds and extracts it (part of `make all`) | doc/notes_layout.rst |
 | `make crossed` | each block's shortest bench at crossed corners (tests/crossed/crossed.toml) | doc/crossed_corners.rst |
 | `make gmid` | gm/ID tables that sized the devices, in build/gmid | |
 
@@ -134,10 +139,11 @@ Table 4 lists the sources.
 | rtl/ | controller: prbs, sequencer, trim_search, controller, and the d_cosim wrapper ocavo_ctl.v |
 | benches/ | ngspice decks of the sign-off benches, and harness.spice (clock, controller and SAR stand-in) |
 | ocavo/ | measurements of the bench records (measure.py) and the figures printed after each run (post.py) |
-| signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the amplifier's layout script (amplifier.py) and its picture (plot.py) |
+| signoff/ | sign-off configurations of the macro and of the drawn amplifier, the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed) |
 | tools/ | gm/ID tables (gmid.py), single-die runs (die.py) and the mismatch record (mismatch.py) |
-| doc/ | design notes, design review, block notes, crossed corners |
+| doc/ | design notes, design review, block notes, layout notes, crossed corners, mismatch record |
 
 ## 7. Benches
 
@@ -175,6 +181,7 @@ Table 5. Benches
 | trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 12.2 min a sample | 10 | 122.3 |
 | static | driver offset in both chop states from operating points (design run, no row) | 7 s | 4 | 0.5 |
 | trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | 9 s | 4 | 0.6 |
+| amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
 | headroom | operating point of the macro with the inputs at common mode (design run, no row) | 4 s | 4 | 0.3 |
 | logic | the controller's self-checking bench and Icarus reset test | 31 s | 1 + 1 (PRBS fault) | 1.0 |
 | total | | | 60 | 213 |
