@@ -42,8 +42,10 @@ to build/crossed/results and a summary against the limits to
 build/crossed/summary.txt. A run that prints no figure or reports a
 simulation error counts as a failure in the summary. Every figure in this
 document comes from the schematic (sky130A models, junction areas and the
-wire-load estimates of the cells), from the tree of the commit that added
-this document.
+wire-load estimates of the cells). The bias, chopper and sampler figures come
+from the tree of the commit that added this document, and the amplifier and
+whole-macro figures of sections 6 and 7 from the second pass described
+there.
 
 Table 2. Benches and their runners
 
@@ -201,7 +203,12 @@ left after reset only at that supply.
 ======================
 
 Table 7 gives the loop, settle and headroom figures. The crossover is that
-of the differential loop with the track load.
+of the differential loop with the track load. The first pass of these runs,
+on the amplifier as it stood before the raw-offset changes (commit aad954d),
+found the differential margin below 60 degrees at two crossings (section 8).
+The figures of Table 7 come from the second pass, ``make crossed`` on the
+amplifier of commit "Output stage at 520 uA for margin with low passives at
+ss, 85 C", with the schematic (``--schematic``) of every block.
 
 Table 7. Amplifier with cmfb (loop.sp, settle.sp, tests/crossed/headroom.sp)
 
@@ -211,61 +218,39 @@ Crossing              PM diff    PM cm      crossover    settle     settle      
                                                          (mV)       (mV)        (mV)
 ====================  =========  =========  ===========  =========  ==========  =========
 limit                 >= 60      >= 45                   <= 0.8                 >= 100
-ss_m40C_1v71          80.0       56.8       61.9         0.249      0.441       155
-ss_m40C_1v89          81.3       58.0       61.9         0.061      0.566       325
-ff_85C_1v71           **59.8**   50.9       86.3         0.021      0.033       373
-ff_m40C_1v71          65.3       52.2       96.7         0.029      0.067       271
-ff_m40C_1v89          67.3       52.8       96.8         0.020      0.048       447
-ss_m40C_1v71_rclow    66.0       46.1       101.5        0.087      0.329       120
-ss_85C_1v71_rclow     **55.6**   45.5       91.7         0.103      0.193       210
-ff_m40C_1v89_rchigh   79.9       62.1       60.0         0.016      0.335       494
-ff_85C_1v89_rchigh    74.3       61.3       55.0         0.034      0.007       618
+ss_m40C_1v71          84.1       67.4       62.4         0.401      1.852       162
+ss_m40C_1v89          85.6       67.9       63.1         0.355      1.429       333
+ff_85C_1v71           66.5       77.1       86.7         0.042      0.055       360
+ff_m40C_1v71          71.2       58.1       97.2         0.022      0.065       269
+ff_m40C_1v89          72.9       58.6       98.6         0.020      0.025       446
+ss_m40C_1v71_rclow    72.0       54.7       99.7         0.035      0.212       127
+ss_85C_1v71_rclow     63.2       56.0       91.3         0.131      0.179       214
+ff_m40C_1v89_rchigh   84.8       69.9       62.3         0.156      0.793       495
+ff_85C_1v89_rchigh    79.9       74.6       56.8         0.059      0.232       616
 ====================  =========  =========  ===========  =========  ==========  =========
 
-The differential phase margin misses its limit at two crossings. For
-comparison, the loop bench was run at the two locked corners at 85 C on the
-same tree (``signoff sim signoff/ocavo_drive.toml loop --corner CORNER --out
-/tmp/crossed_locked``, schematic), with the results in Table 8.
-
-Table 8. Loop bench at the locked corners at 85 C
-
-====================  =========  =========  ===========
-Corner                PM diff    PM cm      crossover
-                      (deg)      (deg)      (MHz)
-====================  =========  =========  ===========
-ss_85C_1v71           71.2       56.5       58.2
-ff_85C_1v89           61.2       51.3       86.5
-====================  =========  =========  ===========
-
-At ss, 85 C the low resistors and capacitors raise the crossover from 58.2 to
-91.7 MHz and cut the margin from 71.2 to 55.6 degrees. The bias sets the
-input pair's gm to follow 1/R1, and res_high_po is 15 % low at that corner,
-while the Miller capacitors are cap_mim_m3_1, whose area capacitance is 11 %
-low. The output stage's pole, set by ss transistors at 85 C, does not move
-with them. At ff, 85 C the crossover stays at 86 MHz when the supply drops
-from 1.89 to 1.71 V, and the margin falls from 61.2 to 59.8 degrees, because
-the output devices lose gate drive and their pole moves down. The common-mode
-margin passes everywhere but is down to 45.5 and 46.1 degrees with low
-passives at ss. The settling error stays under 0.25 mV at every crossing, so
-the smaller margins do not show in the settle bench, and the smallest tail
-margin is 120 mV with low passives at ss, -40 C.
+Every figure meets its limit. The smallest differential margin is 63.2
+degrees, at ss, 85 C with low passives, where the bias makes the input pair's
+gm follow the low resistors and the MIM Miller capacitors are low too, so the
+crossover rises to 91 MHz. The largest settling error is 0.40 mV at the
+locked slow-cold corner, where slewing takes the largest share of the 40 ns.
 
 7. Whole macro
 ==============
 
 wake and startup take several minutes a run, so they were run at three
-crossings. Each was chosen as the slow-cold or fast-cold crossing where the
-shorter runs came closest to a limit:
+crossings, each the slow-cold or fast-cold crossing where the shorter runs of
+the first pass came closest to a limit:
 
 * ss_m40C_1v89: the bias settles last after the supply ramp (5.003 us), the
-  ramp is the steepest, and its 35 ns settling error is the largest of the
-  crossings (0.566 mV).
-* ss_m40C_1v71_rclow: the smallest tail margin (120 mV), a common-mode margin
-  of 46.1 degrees and the highest crossover (101.5 MHz).
+  ramp is the steepest, and its 35 ns settling error was the largest.
+* ss_m40C_1v71_rclow: the smallest tail margin, the smallest common-mode
+  margin and the highest crossover.
 * ff_m40C_1v71: the fast-cold crossing with the weakest start-up pull-up
-  (3.2 nA while running) and the larger fast-cold settling error.
+  (3.2 nA while running).
 
-Table 9 gives the figures of benches/wake.sp and benches/startup.sp.
+Table 9 gives the figures of benches/wake.sp and benches/startup.sp from the
+second pass.
 
 Table 9. Whole macro (wake.sp, startup.sp)
 
@@ -274,9 +259,9 @@ Crossing              wake error   off current  startup
                       (mV)         (uA)         error (mV)
 ====================  ===========  ===========  ============
 limit                 <= 0.8       <= 2         <= 0.8
-ss_m40C_1v89          0.0024       0.00041      0.000065
-ss_m40C_1v71_rclow    0.0052       0.00036      0.0034
-ff_m40C_1v71          0.00012      0.00036      0.00017
+ss_m40C_1v89          0.0079       0.00042      0.0048
+ss_m40C_1v71_rclow    0.0022       0.00036      0.00054
+ff_m40C_1v71          0.00042      0.00036      0.0000061
 ====================  ===========  ===========  ============
 
 The wake error is the worst of a wake from cold and after 50 ns and 2 us off.
@@ -284,11 +269,13 @@ The wake error is the worst of a wake from cold and after 50 ns and 2 us off.
 8. Failures
 ===========
 
-The figures that miss their limits are listed in Table 10. Both lie in the
-amplifier's compensation. The amplifier and cmfb cells were left as they are,
-so both failures stand.
+The first pass found the two failures of Table 10, both in the amplifier's
+compensation. They were mended in the amplifier (doc/design_notes.rst,
+3.16): the output devices carry 520 µA instead of 350 µA at tt and the
+nulling resistor is about 1.2 kΩ. The second pass (Table 7) reads 63.2 and
+66.5 degrees at the same crossings.
 
-Table 10. Failures at the crossings
+Table 10. Failures at the crossings, first pass
 
 ====================  ==============================  =========  =========  =================================
 Crossing              Figure                          Value      Limit      Cause
@@ -298,7 +285,7 @@ ss_85C_1v71_rclow     differential phase margin       55.6 deg   >= 60 deg  cros
                                                                             capacitance, slow output pole at
                                                                             ss, 85 C
 ff_85C_1v71           differential phase margin       59.8 deg   >= 60 deg  output pole lower at 1.71 V, with
-                                                                            61.2 deg at 1.89 V on this tree
+                                                                            61.2 deg at 1.89 V on that tree
 ====================  ==============================  =========  =========  =================================
 
 9. Runs not made
@@ -307,8 +294,10 @@ ff_85C_1v71           differential phase margin       59.8 deg   >= 60 deg  outp
 wake and startup were not run at ss_m40C_1v71 (a locked corner, covered by
 the sign-off), ff_m40C_1v89 or ff_m40C_1v89_rchigh, because their shorter
 runs showed more margin than the three chosen. They were
-not run at ff_85C_1v71 or ss_85C_1v71_rclow, where the loop margins fail,
-because those are neither fast-cold nor slow-cold crossings. The power-down
+not run at ff_85C_1v71 or ss_85C_1v71_rclow, where the loop margins failed
+in the first pass, because those are neither fast-cold nor slow-cold
+crossings. The power-down
 current of ff, 85 C is judged at the locked corner at 1.89 V, which leaks
 more than ff_85C_1v71 (41.0 against 32.1 nA in the bias block). The function, thd and trim benches, the mismatch decks
-and the capacitance decks were not run at any crossing.
+and the capacitance decks were not run at any crossing. The crossings were
+run on the schematic of every block, not on the extracted amplifier.
