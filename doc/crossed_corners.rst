@@ -273,7 +273,8 @@ The first pass found the two failures of Table 10, both in the amplifier's
 compensation. They were mended in the amplifier (doc/design_notes.rst,
 3.16): the output devices carry 520 µA instead of 350 µA at tt and the
 nulling resistor is about 1.2 kΩ. The second pass (Table 7) reads 63.2 and
-66.5 degrees at the same crossings.
+66.5 degrees at the same crossings. Both crossings stand as rows in
+signoff/crossed.toml, which CI runs on the extracted amplifier.
 
 Table 10. Failures at the crossings, first pass
 

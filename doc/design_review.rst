@@ -191,5 +191,7 @@ Table 1. Findings
        the differential margin fell to 55.6 degrees.
      - major
      - Output stage at 520 µA and nulling resistor of 1.2 kΩ (3.16).
-     - Recorded: ``make crossed`` (doc/crossed_corners.rst), outside CI. The
-       locked corners are covered by the loop bench in CI.
+     - Covered: signoff/crossed.toml keeps both crossings of the first
+       failure as rows (differential and common-mode margin, settling at
+       40 ns) on the extracted amplifier, run in CI. Every crossing is
+       recorded by ``make crossed`` (doc/crossed_corners.rst).
