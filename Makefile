@@ -14,7 +14,7 @@ export PIP_ROOT_USER_ACTION := ignore
 
 .PHONY: all setup sim check test signoff trim mismatch trimabort noise gmid layout logic-figures clean
 
-all: setup ctl build/layout/amplifier.gds
+all: setup ctl build/extracted/amplifier_merged.spice
 
 include mk/logic.mk
 include mk/crossed.mk
@@ -85,9 +85,17 @@ gmid:
 build/layout/amplifier.gds: layout/amplifier.py build/.setup
 	$(PYTHON) layout/amplifier.py --out $@
 
+# Magic extracts each finger as a device of its own, which nearly doubles the
+# amplifier's cost in every transient. The macro's benches simulate the same
+# netlist with the fingers merged back (tools/merge_fingers.py).
+build/extracted/amplifier_merged.spice: build/layout/amplifier.gds cells/amplifier.spice tools/merge_fingers.py
+	signoff extract signoff/amplifier.toml amplifier
+	$(PYTHON) tools/merge_fingers.py build/extracted/amplifier.spice $@
+
 layout: setup
 	$(PYTHON) layout/amplifier.py --out build/layout/amplifier.gds
 	signoff extract signoff/amplifier.toml amplifier
+	$(PYTHON) tools/merge_fingers.py build/extracted/amplifier.spice build/extracted/amplifier_merged.spice
 
 # the logic bench's figures for signoff's command bench
 logic-figures: ctl
