@@ -332,6 +332,21 @@ from .noise on the schematic, since the devices are silent in a transient.
 The figure holds the track switches' kT/C and is well above the 150 µV that
 the error budget gives the amplifier and network.
 
+3.18 The extracted amplifier doubled the simulation time
+--------------------------------------------------------
+
+The first whole sign-off on the extracted amplifier took 16 CPU minutes for a
+trim sample that had taken about 10 on the schematic, and the settle bench
+took 30.6 s against 17.2 s. Cause: Magic extracts every finger of a
+multi-finger device as a device of its own, 242 MOS instances against 93 in
+the schematic (the output pfets alone are 60), and each costs a model
+evaluation at every time point. Fix: tools/merge_fingers.py merges the
+fingers of each device back into one instance with nf set, drops the shorted
+dummies and copies every capacitor, and the main configuration simulates that
+netlist (its extracted key), which signoff checks against the schematic. The
+settle bench then took 18.5 s. On the same layout, the loop bench at ff, 85 C
+read 65.81 degrees on the merged netlist and 65.77 degrees on Magic's own.
+
 4. Block notes
 ==============
 
