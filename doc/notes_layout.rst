@@ -157,9 +157,26 @@ ff_85C_1v89     65.8             76.7           0.097             0.120
 
 On the schematic, pm_diff is 67.7 deg at ff_85C_1v89 and the settle error is
 0.40 mV at ss_m40C_1v71. The limits are pm_diff >= 60 deg, pm_cm >= 45 deg
-and a settle error of at most 0.8 mV, so both rows hold on the layout. The
-function, thd, wake, startup and trim benches have not been run on the
-extracted amplifier yet.
+and a settle error of at most 0.8 mV, so both rows hold on the layout.
+
+The other benches of the macro were run once on the extracted amplifier, at
+tt_27C_1v80 only, with ``signoff sim signoff/ocavo_drive.toml BENCH --corner
+tt_27C_1v80`` on the same layout. Their figures are given below.
+
+=============================  ===============  ==============
+Row (bench figure)             Limit            tt_27C_1v80
+=============================  ===============  ==============
+function (error_mv)            <= 0.8 mV        0.090 mV
+active_current (idd_ma)        <= 2.4 mA        1.94 mA
+thd (thd_dbc)                  <= -62 dBc       -79.4 dBc
+wake (error_mv)                <= 0.8 mV        0.011 mV
+powerdown_current (off_ua)     <= 2 uA          0.0009 uA
+startup (error_mv)             <= 0.8 mV        0.00004 mV
+=============================  ===============  ==============
+
+The trim, noise, static and trimabort benches, and every bench at the
+other corners but loop and settle, have not been run on the extracted
+amplifier.
 
 6. Layout failures and fixes
 ============================
