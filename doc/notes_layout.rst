@@ -178,6 +178,14 @@ The trim, noise, static and trimabort benches, and every bench at the
 other corners but loop and settle, have not been run on the extracted
 amplifier.
 
+The planted faults of the macro were checked with ``signoff run
+signoff/ocavo_drive.toml --only faults -j 2``. With the amplifier drawn, the
+tail fault fails settle_40ns at all four corners (104.7 to 585.6 mV), and the
+PRBS fault fails logic_bench (18 failures). The run was stopped after 57
+minutes, during its clean reruns of function and thd at every corner and
+before the start-up fault, which patches only cells/bias.spice. The faults
+check of the macro has therefore not run to its end.
+
 6. Layout failures and fixes
 ============================
 
