@@ -56,6 +56,9 @@ bgl     gl 0 v = gate(29, 53) * v(on) * (v(held) < 0 ? 1 : 0)
 eshin   shin 0 cmpp cmpn 1
 bsh     held 0 i = (v(gs) / 250 + 1e-12) * (v(held) - v(shin))
 csh     held 0 1p
+* A DC path for the operating point, whose solver found held singular.
+* Its droop over one hold is under 10 uV at full scale.
+rsh     held 0 1e10
 bcode   code 0 v = max(0, min(1023, floor(v(held) / 1.5625m) + 512))
 bq9     q9_a 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
 bq8     q8_a 0 v = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))

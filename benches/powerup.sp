@@ -36,6 +36,11 @@ set num_threads=1
 option klu
 save v(dacp) v(dacn)
 
+* More Newton iterations for the operating point at full supply. With the
+* start-up fault planted, the default 100 failed at ss, -40 C and the
+* transient fallback did not finish within the time-out.
+option itl1=1000
+
 * operating point at full supply
 op
 let settled = v(dacp) - v(dacn)

@@ -40,6 +40,10 @@ set num_threads=1
 * back to a transient one
 option klu
 
+* More Newton iterations: with the drawn amplifier the power-down point at
+* ff, 85 C needed more than the default 100, and a fallback fails the run.
+option itl1=1000
+
 save v(track) v(chop) v(cmpp) v(cmpn) v(en) i(vdd)
 tran 1n 8.25u 0 0.9n
 meas tran ioff avg i(vdd) from=0.3u to=1.1u
