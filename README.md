@@ -28,42 +28,49 @@ through d_cosim and Verilator.
 ## 2. Results
 
 Table 1 lists the specification's rows as the whole sign-off run,
-`signoff run signoff/ocavo_drive.toml` through `make check` in a fresh clone,
-read them on commit 7c2ac3e; the run of commit 9b28e41, whose circuits and
-benches are the same, repeated every figure. Every figure in Table 1 comes from
-the schematic (sky130A models, junction areas and estimated wire loads),
-because the amplifier was not drawn at those commits, and the model is not
-built yet. The amplifier is now drawn (layout/amplifier.py), and the benches
-simulate its extraction in place of its schematic. The loop and settle benches
-have been run at every corner on the extracted amplifier (doc/notes_layout.rst,
-section 5), and the whole sign-off has not been repeated on it yet. The corners
-are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff at 85 °C
-and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples at tt.
-Rows that are not met, or not built, stand in `signoff/pending` with their
-reasons. The benches were shortened, the trim offsets taken as balanced means
-and the project row startup_track added after those runs (section 7), and
-Table 1 has not been rerun since.
+`signoff run` on each configuration in signoff/ through `make check` in a
+fresh clone, read them on commit 275d87d. The amplifier is drawn
+(layout/amplifier.py, doc/notes_layout.rst) and every bench simulates its
+extraction (capacitance only, fingers merged back into their devices), so
+every amplifier figure comes from the extracted layout. The other blocks are
+schematics with junction areas and estimated wire loads, and the model is not
+built yet. The corners are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and
+1.71 V, and ff at 85 °C and 1.89 V, and the offset rows take 10 fixed-seed
+mismatch samples at tt. In that run the wake bench at ff, 85 °C fell back to
+a transient operating point with en low, which the bench refuses, so its
+figures come from a design run of the next commit, whose wake bench takes
+more Newton iterations (`signoff sim signoff/ocavo_drive.toml wake --corner
+ff_85C_1v89`). Rows that are not met, or not built, stand in
+`signoff/pending` with their reasons.
 
-Table 1. Results (schematic, whole sign-off run)
+Table 1. Results (extracted amplifier, whole sign-off run of 275d87d)
 
 | Row | Limit | tt | Worst | Status |
 |-----|-------|----|-------|--------|
-| function_typical, demodulated sample error | ≤ 0.8 mV | 0.095 mV | | met |
-| function, every corner | ≤ 0.8 mV | 0.095 mV | 0.121 mV (ss, -40 °C) | met |
-| active_current | ≤ 2.4 mA | 1.47 mA | | met |
-| settle_40ns | ≤ 0.8 mV | 0.060 mV | 0.155 mV (ss, 85 °C) | met on the schematic, and on the extracted amplifier (0.563 mV at ss, -40 °C) |
-| settle_35ns (stretch) | ≤ 0.8 mV | 0.105 mV | 0.889 mV (ss, -40 °C) | printed only |
-| thd | ≤ -62 dBc | -78.1 dBc | -78.1 dBc (tt) | met |
-| wake | ≤ 0.8 mV | 0.0035 mV | 0.0035 mV (tt) | met |
-| powerdown_current | ≤ 2 µA | 0.0007 µA | 0.050 µA (ff, 85 °C) | met |
-| startup | ≤ 0.8 mV | 0.0020 mV | 0.0027 mV (ss, -40 °C) | met |
-| pm_differential | ≥ 60° | 72.2° | 63.6° (ff, 85 °C) | met |
-| pm_common_mode | ≥ 45° | 54.7° | 51.4° (ff, 85 °C) | met |
-| offset_trimmed_27, _m40, _85 | ≤ 0.8 mV | | 0.945 mV (85 °C, sample 1); 2 of 10 samples over the limit | not met, see doc/design_notes.rst, 3.11 |
-| offset_untrimmed (sigma, reported) | | 3.28 mV sigma | | printed only |
+| function_typical, demodulated sample error | ≤ 0.8 mV | 0.092 mV | | met |
+| function, every corner | ≤ 0.8 mV | 0.092 mV | 0.169 mV (ss, -40 °C) | met |
+| active_current | ≤ 2.4 mA | 1.94 mA | | met |
+| settle_40ns | ≤ 0.8 mV | 0.053 mV | 0.521 mV (ss, -40 °C) | met |
+| settle_35ns (stretch) | ≤ 0.8 mV | 0.014 mV | 2.24 mV (ss, -40 °C) | printed only, missed |
+| thd | ≤ -62 dBc | | -77.3 dBc (ss, -40 °C) | met |
+| wake | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C, design run) | met at three corners in the run, ff from the design run |
+| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C, design run) | as wake |
+| startup | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C) | met |
+| pm_differential | ≥ 60° | | 65.8° (ff, 85 °C) | met |
+| pm_common_mode | ≥ 45° | 59.7° | 59.7° (tt) | met |
+| offset_trimmed_27 | ≤ 0.8 mV | | 0.389 mV (sample 5) | met |
+| offset_trimmed_m40 | ≤ 0.8 mV | | 0.405 mV (sample 5) | met |
+| offset_trimmed_85 | ≤ 0.8 mV | | 0.412 mV (sample 10) | met |
+| offset_untrimmed (sigma, reported) | | 1.62 mV sigma | | printed, project goal ≤ 2.25 mV met |
+| offset_chop_reversing, d (project) | ≤ 0.3 mV | | 0.195 mV (sample 5) | goal met |
+| gain_chopped (project) | ≤ 1000 ppm | | 309 ppm (sample 3) | goal met |
+| trim_step_drift (project) | ≤ 3% | 2.40% | | goal met |
+| startup_track (project) | ≤ 0.8 mV | | 0.0014 mV (ss, -40 °C) | met |
 | sndr_model, model_agreement | | | | model not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
-| planted faults (tail mirror, start-up node, PRBS tap) | caught | | | all three caught |
+| crossings (signoff/crossed.toml) | ≥ 60°, ≥ 45°, ≤ 0.8 mV | | 60.7°, 54.4°, 0.151 mV | met |
+| amplifier_current (signoff/amplifier.toml) | 1.0 to 2.6 mA | 1.65 mA | 1.26 and 2.18 mA | met, DRC and LVS clean |
+| planted faults | caught | | | tail mirror and PRBS tap caught; the start-up fault timed out at ss, -40 °C in that run (section 7) |
 | flow rows | | | | flow not run yet |
 
 ## 3. Ports
@@ -160,41 +167,41 @@ a clock edge lands exactly on the controller's next output change, which
 once failed to converge in the startup bench. The other benches keep a 1 ns
 maximum step.
 
-Table 5 lists the benches with the CPU time (user time) of one run at tt,
-measured with `signoff sim` on this branch while other jobs kept the
-machine's 8 cores loaded (load average near 20), the number of runs in a
-whole sign-off, counting each planted fault's reruns of its row at the four
-corners, and the core-minutes that these add up to on the same loaded
-machine.
+Table 5 lists the benches with the time of one run in the whole sign-off of
+commit 275d87d (`.ci/run` in a fresh clone on an idle 8-core machine), taken
+from each run folder as the time between its deck and its log, with eight
+runs sharing the eight cores, the number of runs, counting each planted
+fault's reruns, and the core-minutes they add up to. The benches with no row
+(headroom, static, noise, trimabort) are design runs that `make check` does
+not run.
 
 Table 5. Benches
 
-| Bench | Purpose | CPU a run | Runs | Core-minutes |
+| Bench | Purpose | Time a run | Runs | Core-minutes |
 |-------|---------|-----------|------|--------------|
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.4 min | 4 | 9.6 |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 15 s | 4 + 4 (tail-mirror fault) | 2.0 |
-| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 10.3 min | 4 | 41.3 |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.6 min | 4 | 14.3 |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 4.3 min | 4 | 17.3 |
-| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 24 s | 4 + 4 (start-up fault) | 3.2 |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 9 s | 4 | 0.6 |
-| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 12.2 min a sample | 10 | 122.3 |
-| static | driver offset in both chop states from operating points (design run, no row) | 7 s | 4 | 0.5 |
-| trimstep | output offset against forced trim codes 0, ±8, 15 and the search cell (design run, no row) | 9 s | 4 | 0.6 |
-| amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
-| headroom | operating point of the macro with the inputs at common mode (design run, no row) | 4 s | 4 | 0.3 |
+| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 9.5 min | 10 | 94.6 |
+| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 9.4 min | 4 | 37.5 |
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.1 min | 4 | 8.4 |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 13 s | 4 + 4 (tail-mirror fault) | 1.6 |
+| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.7 min | 4 | 14.8 |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 4.1 min | 4 | 16.3 |
+| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 23 s | 4 + 4 (start-up fault) | 2.5 |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 13 s | 4 + 2 (signoff/crossed.toml) | 1.3 |
+| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 20 s | 1 | 0.3 |
 | logic | the controller's self-checking bench and Icarus reset test | 31 s | 1 + 1 (PRBS fault) | 1.0 |
-| total | | | 60 | 213 |
+| amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
+| total | | | | 177 by run folder, 183 by `time` |
 
-Measured the same way and at the same time, the benches before this change
-(commit aad954d) add up to 271 core-minutes, against the 140 that the last
-whole sign-off took, which puts a whole sign-off now at about 110
-core-minutes. The Newton iteration counts of the same runs do not depend on
-the machine's load. They fall by 28 % for a trim sample (sample 2 before,
-sample 1 after), 25 % for function, 21 % for wake, 17 % for startup and 15 %
-for thd, which puts a whole sign-off at about 100 core-minutes. Its longest
-single run is one trim sample, so it fits within 30 minutes on 8 cores. No
-whole sign-off has been run on these benches yet.
+The whole `.ci/run` took 31 minutes and 183 core-minutes (the user time of
+every process it started), against the 30 minutes and 150 core-minutes that
+the project allows, so the sign-off time stands in signoff/pending. On a
+2-core machine it would take about 95 minutes, within CI's 120. After that
+run the longest benches were listed first in the configuration, so that the
+trim samples start first. The start-up fault's run at ss, -40 °C timed out
+there, because its operating point at full supply fell back to a transient
+one that did not finish. The power-up bench now takes more Newton
+iterations, and a design run of the planted copy read 723 mV at that corner
+in 6 minutes.
 
 Table 6 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
