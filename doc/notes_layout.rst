@@ -139,8 +139,11 @@ tail                   245
 ==========================================
 
 signoff/ocavo_drive.toml gives the amplifier its layout, so every bench of the
-macro simulates Magic's extraction of the amplifier and the schematics of the
-other blocks. The loop and settle benches were run at each corner with
+macro simulates the extraction of the amplifier and the schematics of the
+other blocks. Since the whole sign-off of commit 275d87d it simulates Magic's
+extraction with the fingers of each device merged back into one instance
+(tools/merge_fingers.py, doc/design_notes.rst 3.18). The figures of this
+section up to the whole-run paragraph were made on Magic's own netlist. The loop and settle benches were run at each corner with
 ``signoff sim signoff/ocavo_drive.toml loop --corner CORNER`` and
 ``signoff sim signoff/ocavo_drive.toml settle --corner CORNER`` on the layout
 that the script of commit f4d7d3d draws (later commits move no shape). The results are given below, with the schematic figures of
@@ -174,17 +177,13 @@ powerdown_current (off_ua)     <= 2 uA          0.0009 uA
 startup (error_mv)             <= 0.8 mV        0.00004 mV
 =============================  ===============  ==============
 
-The trim, noise, static and trimabort benches, and every bench at the
-other corners but loop and settle, have not been run on the extracted
-amplifier.
-
-The planted faults of the macro were checked with ``signoff run
-signoff/ocavo_drive.toml --only faults -j 2``. With the amplifier drawn, the
-tail fault fails settle_40ns at all four corners (104.7 to 585.6 mV), and the
-PRBS fault fails logic_bench (18 failures). The run was stopped after 57
-minutes, during its clean reruns of function and thd at every corner and
-before the start-up fault, which patches only cells/bias.spice. The faults
-check of the macro has therefore not run to its end.
+The whole sign-off of commit 275d87d (``make check`` in a fresh clone) then
+ran every row on the merged extraction. Its figures are in the README's
+Table 1. The worst are a settle error of 0.521 mV and a differential margin
+of 65.8 degrees, and every trimmed offset is within 0.412 mV. In that run
+the tail fault failed settle_40ns at all four corners (104.7 to 528.2 mV) and
+the PRBS fault failed logic_bench (18 failures). The noise, static and
+trimabort benches have not been run on the extracted amplifier.
 
 6. Layout failures and fixes
 ============================
