@@ -29,33 +29,29 @@ through d_cosim and Verilator.
 
 Table 1 lists the specification's rows as the whole sign-off run,
 `signoff run` on each configuration in signoff/ through `make check` in a
-fresh clone, read them on commit 275d87d. The amplifier is drawn
+fresh clone, read them on commit cdb4cd1. The amplifier is drawn
 (layout/amplifier.py, doc/notes_layout.rst) and every bench simulates its
 extraction (capacitance only, fingers merged back into their devices), so
 every amplifier figure comes from the extracted layout. The other blocks are
 schematics with junction areas and estimated wire loads, and the model is not
 built yet. The corners are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and
 1.71 V, and ff at 85 °C and 1.89 V, and the offset rows take 10 fixed-seed
-mismatch samples at tt. In that run the wake bench at ff, 85 °C fell back to
-a transient operating point with en low, which the bench refuses, so its
-figures come from a design run of the next commit, whose wake bench takes
-more Newton iterations (`signoff sim signoff/ocavo_drive.toml wake --corner
-ff_85C_1v89`). Rows that are not met, or not built, stand in
+mismatch samples at tt. Rows that are not met, or not built, stand in
 `signoff/pending` with their reasons.
 
-Table 1. Results (extracted amplifier, whole sign-off run of 275d87d)
+Table 1. Results (extracted amplifier, whole sign-off run of cdb4cd1)
 
 | Row | Limit | tt | Worst | Status |
 |-----|-------|----|-------|--------|
-| function_typical, demodulated sample error | ≤ 0.8 mV | 0.092 mV | | met |
-| function, every corner | ≤ 0.8 mV | 0.092 mV | 0.169 mV (ss, -40 °C) | met |
+| function_typical, demodulated sample error | ≤ 0.8 mV | 0.090 mV | | met |
+| function, every corner | ≤ 0.8 mV | 0.090 mV | 0.169 mV (ss, -40 °C) | met |
 | active_current | ≤ 2.4 mA | 1.94 mA | | met |
 | settle_40ns | ≤ 0.8 mV | 0.053 mV | 0.521 mV (ss, -40 °C) | met |
 | settle_35ns (stretch) | ≤ 0.8 mV | 0.014 mV | 2.24 mV (ss, -40 °C) | printed only, missed |
 | thd | ≤ -62 dBc | | -77.3 dBc (ss, -40 °C) | met |
-| wake | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C, design run) | met at three corners in the run, ff from the design run |
-| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C, design run) | as wake |
-| startup | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C) | met |
+| wake | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C) | met |
+| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C) | met |
+| startup | ≤ 0.8 mV | | 0.015 mV (ss, 85 °C) | met |
 | pm_differential | ≥ 60° | | 65.8° (ff, 85 °C) | met |
 | pm_common_mode | ≥ 45° | 59.7° | 59.7° (tt) | met |
 | offset_trimmed_27 | ≤ 0.8 mV | | 0.389 mV (sample 5) | met |
@@ -63,14 +59,14 @@ Table 1. Results (extracted amplifier, whole sign-off run of 275d87d)
 | offset_trimmed_85 | ≤ 0.8 mV | | 0.412 mV (sample 10) | met |
 | offset_untrimmed (sigma, reported) | | 1.62 mV sigma | | printed, project goal ≤ 2.25 mV met |
 | offset_chop_reversing, d (project) | ≤ 0.3 mV | | 0.195 mV (sample 5) | goal met |
-| gain_chopped (project) | ≤ 1000 ppm | | 309 ppm (sample 3) | goal met |
+| gain_chopped (project) | ≤ 1000 ppm | | 308 ppm (sample 3) | goal met |
 | trim_step_drift (project) | ≤ 3% | 2.40% | | goal met |
 | startup_track (project) | ≤ 0.8 mV | | 0.0014 mV (ss, -40 °C) | met |
 | sndr_model, model_agreement | | | | model not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | met |
 | crossings (signoff/crossed.toml) | ≥ 60°, ≥ 45°, ≤ 0.8 mV | | 60.7°, 54.4°, 0.151 mV | met |
 | amplifier_current (signoff/amplifier.toml) | 1.0 to 2.6 mA | 1.65 mA | 1.26 and 2.18 mA | met, DRC and LVS clean |
-| planted faults | caught | | | tail mirror and PRBS tap caught; the start-up fault timed out at ss, -40 °C in that run (section 7) |
+| planted faults | caught | | | tail mirror (104.7 to 528.2 mV), PRBS tap (18 failures), start-up node (723 mV at ss, -40 °C), missing input-pair contact (LVS) |
 | flow rows | | | | flow not run yet |
 
 ## 3. Ports
@@ -168,7 +164,7 @@ once failed to converge in the startup bench. The other benches keep a 1 ns
 maximum step.
 
 Table 5 lists the benches with the time of one run in the whole sign-off of
-commit 275d87d (`.ci/run` in a fresh clone on an idle 8-core machine), taken
+commit cdb4cd1 (`.ci/run` in a fresh clone on an idle 8-core machine), taken
 from each run folder as the time between its deck and its log, with eight
 runs sharing the eight cores, the number of runs, counting each planted
 fault's reruns, and the core-minutes they add up to. The benches with no row
@@ -179,29 +175,23 @@ Table 5. Benches
 
 | Bench | Purpose | Time a run | Runs | Core-minutes |
 |-------|---------|-----------|------|--------------|
-| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 9.5 min | 10 | 94.6 |
-| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 9.4 min | 4 | 37.5 |
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.1 min | 4 | 8.4 |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 13 s | 4 + 4 (tail-mirror fault) | 1.6 |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.7 min | 4 | 14.8 |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 4.1 min | 4 | 16.3 |
-| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 23 s | 4 + 4 (start-up fault) | 2.5 |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 13 s | 4 + 2 (signoff/crossed.toml) | 1.3 |
-| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 20 s | 1 | 0.3 |
+| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 9.5 min | 10 | 94.5 |
+| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 9.4 min | 4 | 37.4 |
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.3 min | 4 | 9.2 |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 14 s | 4 + 4 (tail-mirror fault) | 1.4 |
+| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.1 min | 4 | 12.4 |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 3.8 min | 4 | 15.3 |
+| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 19 s, 1.6 min with the fault | 4 + 4 (start-up fault) | 7.5 |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 13 s | 4 + 2 (signoff/crossed.toml) | 1.2 |
+| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 15 s | 1 | 0.3 |
 | logic | the controller's self-checking bench and Icarus reset test | 31 s | 1 + 1 (PRBS fault) | 1.0 |
 | amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
-| total | | | | 177 by run folder, 183 by `time` |
+| total | | | | 179 by run folder, 181 by `time` |
 
-The whole `.ci/run` took 31 minutes and 183 core-minutes (the user time of
+The whole `.ci/run` took 31 minutes and 181 core-minutes (the user time of
 every process it started), against the 30 minutes and 150 core-minutes that
 the project allows, so the sign-off time stands in signoff/pending. On a
-2-core machine it would take about 95 minutes, within CI's 120. After that
-run the longest benches were listed first in the configuration, so that the
-trim samples start first. The start-up fault's run at ss, -40 °C timed out
-there, because its operating point at full supply fell back to a transient
-one that did not finish. The power-up bench now takes more Newton
-iterations, and a design run of the planted copy read 723 mV at that corner
-in 6 minutes.
+2-core machine it would take about 95 minutes, within CI's 120.
 
 Table 6 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
