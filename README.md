@@ -188,10 +188,12 @@ Table 5. Benches
 | amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
 | total | | | | 179 by run folder, 181 by `time` |
 
-The whole `.ci/run` took 31 minutes and 181 core-minutes (the user time of
-every process it started), against the 30 minutes and 150 core-minutes that
-the project allows, so the sign-off time stands in signoff/pending. On a
-2-core machine it would take about 95 minutes, within CI's 120.
+The whole `.ci/run` of cdb4cd1 took 31 minutes and 181 core-minutes (the
+user time of every process it started). The run of df2c3e6, whose benches are
+the same, took 28 minutes and 159 core-minutes, within the 30 minutes that
+the project allows but over its 150 core-minutes, so the sign-off time stands
+in signoff/pending. On a 2-core machine it would take about 85 to 95 minutes,
+within CI's 120.
 
 Table 6 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
