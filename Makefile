@@ -92,10 +92,10 @@ build/extracted/amplifier_merged.spice: build/layout/amplifier.gds cells/amplifi
 	signoff extract signoff/amplifier.toml amplifier
 	$(PYTHON) tools/merge_fingers.py build/extracted/amplifier.spice $@
 
+# redraws and extracts even when nothing changed
 layout: setup
-	$(PYTHON) layout/amplifier.py --out build/layout/amplifier.gds
-	signoff extract signoff/amplifier.toml amplifier
-	$(PYTHON) tools/merge_fingers.py build/extracted/amplifier.spice build/extracted/amplifier_merged.spice
+	rm -f build/layout/amplifier.gds
+	$(MAKE) build/extracted/amplifier_merged.spice
 
 # the logic bench's figures for signoff's command bench
 logic-figures: ctl
