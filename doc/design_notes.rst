@@ -347,6 +347,24 @@ netlist (its extracted key), which signoff checks against the schematic. The
 settle bench then took 18.5 s. On the same layout, the loop bench at ff, 85 C
 read 65.81 degrees on the merged netlist and 65.77 degrees on Magic's own.
 
+3.19 Operating points that fell back again on the extracted amplifier
+--------------------------------------------------------------------
+
+Two whole sign-offs on the extracted amplifier failed. In the run of commit
+1c0f619, on Magic's own netlist, the wake bench's transient aborted at ss,
+85 C. In the run of commit 275d87d its operating point with en low fell back
+to a transient one at ff, 85 C, which the bench refuses, and the start-up
+fault's power-up run at ss, -40 C timed out, because its operating point at
+full supply fell back to a transient one that did not finish in 5 minutes.
+Causes: the SAR stand-in's ideal hold had no DC path (source stepping
+reported the node held as singular), and the default of 100 Newton
+iterations was too few for these points. Fix: a 10 GΩ path from held to
+ground (under 10 µV of droop in one hold), 1000 Newton iterations in the
+wake and power-up benches, and a 15-minute time-out on power-up. A design run
+then read 0.018 mV and 0.050 µA for wake at ff, 85 C, and the planted start-up
+fault 723 mV at ss, -40 C, and the run of commit cdb4cd1 passed every
+corner and caught every fault.
+
 4. Block notes
 ==============
 
