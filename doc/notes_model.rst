@@ -1,0 +1,164 @@
+=========================
+Real-number model notes
+=========================
+
+1. Design
+=========
+
+The model (model/ocavo_drive_model.sv) replaces the macro and the SAR cell
+with real-number equations and runs under Verilator beside the controller RTL
+in rtl/, so the controller's own trim search runs on it. It follows the
+controller's chop, track, reset, trim and half outputs and returns a code and
+valid as the SAR cell does. Every voltage is differential.
+
+The target of the DAC plates while track is high is
+
+    T = G · (s · (x + d) + o + t)
+
+where G is the gain from the input to the plates (about -1), s is +1 straight
+and -1 crossed, x is the input, d is the offset part ahead of the chopper that
+reverses with chop, o is the amplifier offset after the chopper and t is the
+trim, all referred to the input. The trim is t = -c · step + h · cell, with c
+the signed 5-bit code (trim4 the sign) and h = -1 for half = 10, +1 for
+half = 11 and 0 with the cell off, so a positive code lowers the held voltage.
+
+The plates settle onto T as a two-pole loop whose integrator slews:
+
+    dw/dt = clamp(wu · (T - v), ±SR)
+    dv/dt = p2 · (w - v)
+
+which is 1 / (1 + s/wu + s²/(wu·p2)) for small steps. A change of chop or
+trim reaches T a dead time after its clock edge and then kicks w by a share
+(feedthrough) of the step in T. The equations are integrated by forward Euler
+in 10 ps steps. When track rises after a reset, v starts from 0 because the
+emptied 1 pF plates take the output's charge.
+
+When track falls the plates are held, and the comparator plates give
+
+    held = -k · v + q + n
+
+with k the charge-sharing ratio (about 0.94), q the switches' charge and n a
+gaussian draw of the sampled noise from a fixed-seed xorshift64* source. The
+code is an ideal 10-bit mid-rise quantizer of the held voltage (1.5625 mV a
+code) and valid rises in tick 16, as in the controller's own testbench.
+
+2. Parameters and fits
+======================
+
+The model bench (ocavo/model_bench.py, the command bench model) writes its
+own decks from model/*.sp at the corner that signoff gives it, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them two at a time, fits the model
+(ocavo/model_fit.py) and writes model.params in its run folder. Table 1 lists
+each parameter and its source.
+
+Table 1. Model parameters
+
+============== ============================================================================
+Parameter      Fit
+============== ============================================================================
+gain_dac       static.sp, plate move for 0.2 V of drive
+offset_v       static.sp, mean of the straight and crossed operating points over G
+reversing_v    static.sp, half their difference over G
+trim_step_v    static.sp, codes +8 and -8, per code over -G
+cell_step_v    static.sp, half = 10 against half = 11, over -2G
+pole2_hz       loop.sp (differential loop, track load): p2 = fc / tan(90° - PM)
+slew_v_s       step.sp, fitted, started from the slope between 30 and 70% of the step
+unity_hz       step.sp, fitted, started from the decay of the error from 15 to 30 ns
+feedthrough    step.sp, fitted, at most 0.5
+dead_s         step.sp, fitted, at most 4 ns
+hold_gain      step.sp, two held samples of opposite full-scale states read out at vcm
+hold_offset_v  step.sp, the same two samples
+noise_v        noise.sp, k times the .noise integral at the plates (1 kHz to 10 GHz),
+               with the comparator side's kT/C (2kT·k/1 pF) added; an estimate
+============== ============================================================================
+
+The settling fit minimises the model's error against the transistors' error
+from 0.5 to 42 ns after both chop edges, each point weighted by the
+transistors' error plus 0.1 mV, with Nelder-Mead. The model in Python
+(step_response) is the SystemVerilog model step for step, and the model
+bench takes the gap from the SystemVerilog run.
+
+The AC run's unity-gain frequency is printed beside the fitted one
+(unity_ac_mhz and unity_mhz). The transistors settle with a time constant of
+about 3.3 ns at tt, slower than their 76 MHz two-pole loop would, so the
+fitted unity-gain frequency is near 42 MHz.
+
+3. Bench
+========
+
+One run at a corner makes the step, loop, noise and static runs, the fit,
+then one model run: the step with track held on (chop crossed at 0.2 µs and
+straightened at 1.4 µs), the controller's trim with the inputs at common
+mode, and two records of 8192 samples of a -1 dBFS tone (0.713 V peak) at
+819/8192 of 10 MS/s. The second record has the offset moved so that the
+trimmed residual is 0.4 mV. Each code is multiplied by the sign of the chop
+tag that the controller gives with it, and the SNDR counts every bin but DC
+and the tone as noise and distortion. No offset is subtracted. Table 2 lists
+the figures that the rows judge.
+
+Table 2. Judged figures
+
+==================== =============== ======================================================
+Figure               Row             Meaning
+==================== =============== ======================================================
+sndr_db              sndr_model      SNDR after the controller's trim on the model
+settle_gap_mv        model_agreement worse edge of model error less transistor error at 40 ns
+sndr_residual_db     sndr_residual   SNDR with a 0.4 mV trimmed residual (stretch, goal)
+==================== =============== ======================================================
+
+`make model` runs the bench at tt through `signoff sim` into build/model_run
+and copies the parameters to model/tt.params. One run at tt took 19 s wall
+and 28 s of CPU (user and system time of `make model`, with the extracted
+amplifier).
+
+4. Figures
+==========
+
+Table 3 gives the figures of `signoff sim signoff/ocavo_drive.toml model` at
+each corner, on the extracted amplifier with the other blocks as schematics.
+The SNDR and the settling gap come from the model, the transistor error from
+the same run's step.
+
+Table 3. Model bench figures
+
+====================== ========== ========== ========== ==========
+Figure                 tt         ss -40 °C  ss 85 °C   ff 85 °C
+====================== ========== ========== ========== ==========
+sndr_db                58.67      59.09      58.58      58.19
+sndr_residual_db       57.42      57.19      56.17      56.58
+transistor error, mV   0.053      0.521      0.205      0.094
+model error, mV        0.005      0.499      0.148      0.000
+settle_gap_mv          0.058      0.056      0.057      0.094
+slew, V/µs             140.5      65.6       123.0      524.6
+unity from AC, MHz     75.9       61.7       59.7       92.3
+unity fitted, MHz      42.1       37.9       32.9       49.9
+pole2, MHz             224.5      365.7      202.4      187.5
+held noise, µV (est.)  321.8      289.5      339.1      347.8
+trim step, mV          0.518      0.538      0.510      0.528
+====================== ========== ========== ========== ==========
+
+With the planted fault tests/faults/tail_quarter_width.patch in a copy of
+the project, the bench at tt fitted a slew of 32 V/µs and a trim step of
+1.33 mV, the trim ended with trim_ok low, and sndr_db read 28.3 dB, so
+sndr_model fails. The model's error at 40 ns was 104.4 mV against the
+transistors' 104.7 mV.
+
+5. Failures met
+===============
+
+A dead time fitted at exactly 5 ns, one clock, left the model's target
+unchanged, because the edge was looked for only within the clock of the
+chop change. At ss, -40 °C this gave a model error of 0 and an SNDR of
+-40 dB. The pending change now carries over into later clocks, and the fit
+bounds the dead time to 4 ns.
+
+The slew and the feedthrough traded against each other at ff, 85 °C, where
+the first fit ran the feedthrough to 0.95 and the slew to 20 V/µs. The
+feedthrough is bounded to 0.5 and the slew to within a factor of e of its
+starting slope. At ff the fit still rests on both bounds, which the settling
+gap of 0.094 mV tolerates.
+
+The first settling fit held the second pole at the AC run's ratio to the
+unity-gain frequency and started from the AC crossover. It settled with a
+1.4 ns time constant against the transistors' 3.3 ns. The fit now starts
+from the step's own decay and takes only p2 from the AC run.
