@@ -115,9 +115,10 @@ amplifier).
 ==========
 
 Table 3 gives the figures of `signoff sim signoff/ocavo_drive.toml model` at
-each corner, on the extracted amplifier with the other blocks as schematics.
-The SNDR and the settling gap come from the model, the transistor error from
-the same run's step.
+each corner, on the extracted amplifier with the other blocks as schematics,
+rerun after the correction of the residual (section 6). The SNDR and the
+settling gap come from the model, the transistor error from the same run's
+step.
 
 Table 3. Model bench figures
 
@@ -125,7 +126,7 @@ Table 3. Model bench figures
 Figure                 tt         ss -40 °C  ss 85 °C   ff 85 °C
 ====================== ========== ========== ========== ==========
 sndr_db                58.67      59.09      58.58      58.19
-sndr_residual_db       57.42      57.19      56.17      56.58
+sndr_residual_db       57.02      57.18      56.97      56.67
 transistor error, mV   0.053      0.521      0.205      0.094
 model error, mV        0.005      0.499      0.148      0.000
 settle_gap_mv          0.058      0.056      0.057      0.094
@@ -143,8 +144,72 @@ the project, the bench at tt fitted a slew of 32 V/µs and a trim step of
 sndr_model fails. The model's error at 40 ns was 104.4 mV against the
 transistors' 104.7 mV.
 
-5. Failures met
+5. Controller bench
+===================
+
+The controller's self-checking bench (tests/logic/controller_tb.sv, run by
+`make logic-bench` and by the sign-off's logic bench) drives the controller
+RTL through this model. The model reads model/tt.params at run time, and each
+case sets only the knobs it varies (offset_v, reversing_v, trim_scale,
+chain_scale and noise_scale, with a fixed reseed for noise). Every case
+without noise runs with noise_scale at 0. tests/logic/README.md lists the
+cases and their expectations.
+
+The residual of a trimmed die is the model's residual_v, which carries the
+fitted trim step (0.518 mV at tt), search cell (0.233 mV), hold gain and hold
+offset. With these steps a noise-free search ends between -cell and
+step - cell of zero on the side of the die's sign, so the bench holds the
+residual to 0.285 mV at tt rather than the 0.25 mV of ideal steps. The cell
+falls 26 µV short of half a step, and the window is wider by that much on
+one side.
+
+Table 4 gives the figures of `make -s logic-figures` on the model at tt,
+the run that `signoff sim signoff/ocavo_drive.toml logic` repeated with the
+same counts.
+
+Table 4. Controller bench on the model at tt
+
+=========================== ================================================
+Case                        Result
+=========================== ================================================
+sweep                       1501 dice over ±7.769 mV, no miss, worst
+                            residual 0.2827 mV against 0.2846 mV
+split (0.4 mV reversing)    61 dice, worst residual 0.672 mV against 0.685 mV
+named                       11 dice trimmed, worst residual 0.268 mV
+trim step x1.4 (reported)   code 3, trim_ok 1, trial move 3.30 LSB
+noise, 175 µV held          299 of 300 trimmed, residual rms 0.162 mV,
+                            worst 0.354 mV
+noise at tt, 321.8 µV held  297 of 300 trimmed, residual rms 0.178 mV,
+                            worst 0.491 mV
+chop_tag                    273231 samples compared
+logic.failures              0
+logic.unknown_outputs       0
+=========================== ================================================
+
+No case misses on the model. The count logic.failures takes every FAIL line,
+the phase and chop_tag monitors included, and does not tell a fault of the
+controller from an effect of the model. A case that fails will print a line
+`miss CASE: N failures` before the count.
+
+One `make -s logic-figures` from a clean bench build took 33 s of CPU (user
+and system), of which the bench run took 16 s and the rest went to the
+Verilator build and the reset test. The model works out the target of the
+plates once a clock while no tone is applied, instead of at each 10 ps step,
+which took the bench run from 62 s to about 17 s and left the model bench's
+records identical to the bit. With tests/faults/prbs_wrong_tap.patch applied
+in a copy of the project, `make -s logic-figures` printed failures = 18, all
+in the PRBS case.
+
+6. Failures met
 ===============
+
+residual_v added the hold offset referred to the input where the held
+voltage subtracts it, so its residual was off by twice q/(k·G), 56 µV at tt.
+The first run of the controller bench on the model showed it as 105 sweep
+dice with a residual of 0.287 to 0.339 mV that the search had placed
+correctly. The sign is corrected. The model bench sets its second record
+with residual_v, so that record had held 0.344 mV at tt instead of 0.4 mV,
+and sndr_residual_db at tt moved from 57.42 to 57.02 dB with the correction.
 
 A dead time fitted at exactly 5 ns, one clock, left the model's target
 unchanged, because the edge was looked for only within the clock of the

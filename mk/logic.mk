@@ -4,7 +4,8 @@
 
 LOGIC_RTL     := rtl/prbs.sv rtl/sequencer.sv rtl/trim_search.sv rtl/controller.sv
 LOGIC_WRAPPER := rtl/ocavo_ctl.v
-LOGIC_BENCH   := tests/logic/die_model.sv tests/logic/controller_tb.sv
+LOGIC_BENCH   := model/ocavo_drive_model.sv tests/logic/controller_tb.sv
+LOGIC_PARAMS  := model/tt.params
 LOGIC_RESET   := tests/logic/reset_tb.sv
 LOGIC_DIR     := build/logic
 CTL_DIR       := build/ctl
@@ -44,8 +45,8 @@ $(LOGIC_DIR)/controller_tb: $(LOGIC_RTL) $(LOGIC_BENCH)
 	  -Mdir $(LOGIC_DIR)/obj -o ../controller_tb $(LOGIC_RTL) $(LOGIC_BENCH) \
 	  > $(LOGIC_DIR)/verilator.log 2>&1 || { tail -30 $(LOGIC_DIR)/verilator.log; false; }
 
-logic-bench: logic-lint $(LOGIC_DIR)/controller_tb
-	$(LOGIC_DIR)/controller_tb | tee $(LOGIC_DIR)/bench.log
+logic-bench: logic-lint $(LOGIC_DIR)/controller_tb $(LOGIC_PARAMS)
+	$(LOGIC_DIR)/controller_tb +params=$(LOGIC_PARAMS) | tee $(LOGIC_DIR)/bench.log
 	@grep -q '^BENCH PASS$$' $(LOGIC_DIR)/bench.log
 
 logic-reset:

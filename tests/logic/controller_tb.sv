@@ -12,8 +12,9 @@ module controller_tb;
 
   localparam int  TICKS         = 20;
   localparam int  TRIM_LIMIT    = 400 * TICKS;   // clocks allowed for one trim
-  localparam real TOLERANCE_MV  = 1e-6;
+  localparam real TOLERANCE_MV  = 1e-3;          // settling left in a held sample
   localparam real TRIMMED_LIMIT = 0.8;           // trimmed offset limit, mV
+  localparam real LSB_MV        = 1.5625;
 
   // first 32 bits of x^15 + x^14 + 1 from the seed, bit 0 first
   localparam logic [31:0] PRBS_HEAD   = 32'hdcb6_d1b6;
@@ -38,7 +39,7 @@ module controller_tb;
   logic       trim_busy;
   logic       trim_done;
   logic       trim_ok;
-  logic       model_chop;
+  logic       sample_chop;
 
   controller dut (
     .clk        (clk),
@@ -61,25 +62,89 @@ module controller_tb;
     .trim_ok    (trim_ok)
   );
 
-  die_model die (
+  ocavo_drive_model model (
     .clk         (clk),
     .chop        (chop),
     .track       (track),
+    .reset       (reset),
     .trim        (trim),
     .half        (half),
     .code        (code),
     .valid       (valid),
-    .sample_chop (model_chop)
+    .sample_chop (sample_chop)
   );
 
   always #2.5 clk = ~clk;
 
-  int failures = 0;
+  // ---------------------------------------------------------------------------
+  // Failures and misses
+  // ---------------------------------------------------------------------------
+
+  int    failures   = 0;
+  string case_name  = "start";
+  int    case_failures [string];
+  string missed [$];
 
   task automatic fail(input string message);
     failures++;
+    if (!case_failures.exists(case_name)) begin
+      case_failures[case_name] = 0;
+      missed.push_back(case_name);
+    end
+    case_failures[case_name]++;
     $display("FAIL %s", message);
   endtask
+
+  task automatic start_case(input string name);
+    case_name = name;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Model at tt
+  // ---------------------------------------------------------------------------
+
+  real tt_offset_v;
+  real tt_reversing_v;
+  real bound_mv;
+
+  // Noise-free search resolution from the model's own steps: a die ends
+  // within -cell to step - cell of zero on the side of its sign.
+  task automatic load_model();
+    string parameters;
+    real   cell_mv;
+    real   step_mv;
+    if (!$value$plusargs("params=%s", parameters)) begin
+      $display("BENCH ERROR: no +params= file");
+      $fatal(1);
+    end
+    if (!model.load_parameters(parameters)) begin
+      $display("BENCH ERROR: parameters not loaded from %s", parameters);
+      $fatal(1);
+    end
+    tt_offset_v    = model.offset_v;
+    tt_reversing_v = model.reversing_v;
+    step_mv        = model.trim_step_v * 1e3;
+    cell_mv        = model.cell_step_v * 1e3;
+    bound_mv       = (cell_mv > step_mv - cell_mv) ? cell_mv : step_mv - cell_mv;
+    nominal_die();
+    $display("model: %s, trim step %.4f mV, cell %.4f mV, hold gain %.4f, held noise %.1f uV, bound %.4f mV",
+             parameters, step_mv, cell_mv, model.hold_gain, model.noise_v * 1e6, bound_mv);
+  endtask
+
+  // Every case starts from the tt die without noise and sets what it varies.
+  task automatic nominal_die();
+    model.offset_v    = tt_offset_v;
+    model.reversing_v = tt_reversing_v;
+    model.trim_scale  = 1.0;
+    model.chain_scale = 1.0;
+    model.noise_scale = 0.0;
+  endtask
+
+  // bit-8 trial less the cell, in LSB at the quantizer
+  function automatic real trial_move_lsb();
+    return (8.0 * model.trim_step_v - model.cell_step_v) * model.trim_scale * model.chain_scale
+           * model.hold_gain * (model.gain_dac < 0.0 ? -model.gain_dac : model.gain_dac) * 1e3 / LSB_MV;
+  endfunction
 
   function automatic int signed_code(input logic [4:0] value);
     return value[4] ? -int'(value[3:0]) : int'(value[3:0]);
@@ -149,12 +214,17 @@ module controller_tb;
     finished = !trim_busy && trim_done;
   endtask
 
+  // residual referred to the input, with the model's trim step and hold offset
   task automatic trim_die(input real raw_mv, output bit finished, output real residual_mv);
     int used_samples;
-    die.raw_offset_mv = raw_mv;
+    model.offset_v = raw_mv * 1e-3;
     run_trim(finished, used_samples);
-    residual_mv = raw_mv - 0.5 * real'(signed_code(trim));
+    residual_mv = model.residual_v() * 1e3;
   endtask
+
+  function automatic bit outside(input real residual_mv, input real limit_mv);
+    return residual_mv > limit_mv + TOLERANCE_MV || residual_mv < -limit_mv - TOLERANCE_MV;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Phase monitor
@@ -201,12 +271,12 @@ module controller_tb;
   // Chop tag monitor
   // ---------------------------------------------------------------------------
 
-  // The tag is loaded on the clock that ends valid. It is compared once a
-  // sample, on the clock after valid, and must not move at any other time. A
+  // The model raises valid on a falling edge and the controller loads the
+  // tag on the next rising edge, so the tag is compared on the falling edge
+  // that still reads valid high, and must not move at any other time. A
   // valid left over from a sample tracked before rst_n is not compared.
   bit   tag_check   = 1'b0;
   bit   tag_armed   = 1'b0;
-  bit   valid_last  = 1'b0;
   logic tag_last    = 1'b0;
   int   tag_checked = 0;
 
@@ -217,17 +287,16 @@ module controller_tb;
       tag_armed = 1'b1;
 
     if (tag_check && tag_armed) begin
-      if (valid_last) begin
+      if (valid) begin
         tag_checked++;
-        if (chop_tag !== model_chop)
+        if (chop_tag !== sample_chop)
           fail($sformatf("chop_tag %b for a sample held with chop %b at %0t",
-                         chop_tag, model_chop, $time));
+                         chop_tag, sample_chop, $time));
       end else if (chop_tag !== tag_last) begin
         fail($sformatf("chop_tag moved without a valid at %0t", $time));
       end
     end
-    valid_last = valid;
-    tag_last   = chop_tag;
+    tag_last = chop_tag;
   end
 
   // ---------------------------------------------------------------------------
@@ -343,7 +412,7 @@ module controller_tb;
     bit  finished;
     real residual_mv;
     trim_die(raw_mv, finished, residual_mv);
-    if (!finished || !trim_ok || residual_mv > 0.25 + TOLERANCE_MV || residual_mv < -0.25 - TOLERANCE_MV)
+    if (!finished || !trim_ok || outside(residual_mv, bound_mv))
       fail($sformatf("%s: raw %.2f mV, done %b, ok %b, code %s, residual %.3f mV",
                      label, raw_mv, trim_done, trim_ok, code_text(trim), residual_mv));
     else if (half !== 2'b00)
@@ -373,20 +442,23 @@ module controller_tb;
              label, raw_mv, trim_done, trim_ok, code_text(trim));
   endtask
 
+  // the trim range is 15 of the model's own steps each way
   task automatic check_sweep();
     real worst_mv;
     real residual_mv;
+    real spacing_mv;
     bit  finished;
     int  misses;
-    worst_mv = 0.0;
-    misses   = 0;
+    worst_mv   = 0.0;
+    misses     = 0;
+    spacing_mv = 15.0 * model.trim_step_v * 1e3 / 750.0;
     for (int step = -750; step <= 750; step++) begin
       real raw_mv;
-      raw_mv = real'(step) * 0.01;
+      raw_mv = real'(step) * spacing_mv;
       trim_die(raw_mv, finished, residual_mv);
-      if (!finished || !trim_ok || residual_mv > 0.25 + TOLERANCE_MV || residual_mv < -0.25 - TOLERANCE_MV) begin
+      if (!finished || !trim_ok || outside(residual_mv, bound_mv)) begin
         misses++;
-        fail($sformatf("sweep: raw %.2f mV, done %b, ok %b, code %s, residual %.3f mV",
+        fail($sformatf("sweep: raw %.4f mV, done %b, ok %b, code %s, residual %.4f mV",
                        raw_mv, trim_done, trim_ok, code_text(trim), residual_mv));
       end
       if (residual_mv > worst_mv)
@@ -394,8 +466,8 @@ module controller_tb;
       if (-residual_mv > worst_mv)
         worst_mv = -residual_mv;
     end
-    $display("sweep: 1501 dice from -7.50 to +7.50 mV, %0d misses, worst |residual| %.3f mV",
-             misses, worst_mv);
+    $display("sweep: 1501 dice from %.3f to %.3f mV, %0d misses, worst |residual| %.4f mV (bound %.4f mV)",
+             -750.0 * spacing_mv, 750.0 * spacing_mv, misses, worst_mv, bound_mv);
   endtask
 
   task automatic check_named();
@@ -409,16 +481,17 @@ module controller_tb;
   // offset part that reverses with chop. The two chop states then quantize
   // apart, and the search resolves the mean only to within that part.
   task automatic check_split();
+    localparam real SPLIT_MV = 0.4;
     real worst_mv;
     real residual_mv;
     bit  finished;
     worst_mv = 0.0;
-    die.split_mv = 0.4;
+    model.reversing_v = SPLIT_MV * 1e-3;
     for (int step = -30; step <= 30; step++) begin
       real raw_mv;
       raw_mv = real'(step) * 0.1;
       trim_die(raw_mv, finished, residual_mv);
-      if (!finished || !trim_ok || residual_mv > 0.65 + TOLERANCE_MV || residual_mv < -0.65 - TOLERANCE_MV)
+      if (!finished || !trim_ok || outside(residual_mv, bound_mv + SPLIT_MV))
         fail($sformatf("split: raw %.2f mV, done %b, ok %b, code %s, residual %.3f mV",
                        raw_mv, trim_done, trim_ok, code_text(trim), residual_mv));
       if (residual_mv > worst_mv)
@@ -426,9 +499,9 @@ module controller_tb;
       if (-residual_mv > worst_mv)
         worst_mv = -residual_mv;
     end
-    die.split_mv = 0.0;
-    $display("split: 61 dice from -3.0 to +3.0 mV with a 0.4 mV chop split, worst |residual| %.3f mV",
-             worst_mv);
+    nominal_die();
+    $display("split: 61 dice from -3.0 to +3.0 mV with a %.1f mV chop split, worst |residual| %.4f mV (bound %.4f mV)",
+             SPLIT_MV, worst_mv, bound_mv + SPLIT_MV);
   endtask
 
   // en is dropped in the middle of each step: sign, bits 8 to 1, both verifies
@@ -439,7 +512,7 @@ module controller_tb;
     logic [4:0]  previous;
     int          clocks;
     previous = 5'b10011;
-    die.raw_offset_mv = 2.4;
+    model.offset_v = 2.4e-3;
     foreach (drop_after[n]) begin
       load_code(previous);
       pulse_start();
@@ -472,7 +545,7 @@ module controller_tb;
     int         used_samples;
     int         clocks;
     logic [4:0] reference_code;
-    die.raw_offset_mv = 2.4;
+    model.offset_v = 2.4e-3;
     run_trim(finished, reference_samples);
     reference_code = trim;
 
@@ -543,11 +616,12 @@ module controller_tb;
   // Noise
   // ---------------------------------------------------------------------------
 
-  // 175 uV rms per sample leaves verify a window of about +-0.5 mV, so every
-  // die that passes must meet the 0.8 mV trimmed limit. Search errors happen
-  // only near a decision and stay inside that window, so at least 90% of the
-  // dice must still pass.
-  task automatic check_noise();
+  // 175 uV rms per held sample leaves verify a window of about +-0.5 mV, so
+  // every die that passes must meet the 0.8 mV trimmed limit. Search errors
+  // happen only near a decision and stay inside that window, so at least 90%
+  // of the dice must still pass. The same holds the model's own tt noise to
+  // the same rules.
+  task automatic check_noise(input real held_uv, input string label);
     localparam int DICE = 300;
     bit  finished;
     real residual_mv;
@@ -555,39 +629,53 @@ module controller_tb;
     real square_sum;
     real worst_mv;
     int  passed;
-    int  outside;
+    int  beyond;
 
-    die.noise_mv = 0.175;
-    die.reseed(64'h0cab_05e1_d00d_f00d);
+    model.noise_scale = held_uv * 1e-6 / model.noise_v;
+    model.reseed(64'h0cab_05e1_d00d_f00d);
     passed     = 0;
-    outside    = 0;
+    beyond     = 0;
     square_sum = 0.0;
     worst_mv   = 0.0;
     for (int n = 0; n < DICE; n++) begin
       raw_mv = -7.0 + 0.0467 * real'(n);
       trim_die(raw_mv, finished, residual_mv);
       if (!finished)
-        fail($sformatf("noise: raw %.3f mV did not finish", raw_mv));
+        fail($sformatf("%s: raw %.3f mV did not finish", label, raw_mv));
       if (trim_ok) begin
         passed++;
         square_sum += residual_mv * residual_mv;
         if (residual_mv > worst_mv)  worst_mv = residual_mv;
         if (-residual_mv > worst_mv) worst_mv = -residual_mv;
-        if (residual_mv > 0.25 || residual_mv < -0.25)
-          outside++;
+        if (outside(residual_mv, bound_mv))
+          beyond++;
         if (residual_mv > TRIMMED_LIMIT || residual_mv < -TRIMMED_LIMIT)
-          fail($sformatf("noise: raw %.3f mV passed with residual %.3f mV", raw_mv, residual_mv));
+          fail($sformatf("%s: raw %.3f mV passed with residual %.3f mV", label, raw_mv, residual_mv));
       end else begin
-        $display("noise: raw %.3f mV, trim failed, code %s", raw_mv, code_text(trim));
+        $display("%s: raw %.3f mV, trim failed, code %s", label, raw_mv, code_text(trim));
       end
     end
-    die.noise_mv = 0.0;
+    nominal_die();
 
-    $display("noise: %0d of %0d dice trimmed (%.1f%%), residual rms %.3f mV, worst %.3f mV, %0d beyond 0.25 mV",
-             passed, DICE, 100.0 * real'(passed) / real'(DICE),
-             $sqrt(square_sum / real'(passed > 0 ? passed : 1)), worst_mv, outside);
+    $display("%s: %.1f uV rms held, %0d of %0d dice trimmed (%.1f%%), residual rms %.3f mV, worst %.3f mV, %0d beyond %.4f mV",
+             label, held_uv, passed, DICE, 100.0 * real'(passed) / real'(DICE),
+             $sqrt(square_sum / real'(passed > 0 ? passed : 1)), worst_mv, beyond, bound_mv);
     if (passed * 10 < DICE * 9)
-      fail($sformatf("noise: only %0d of %0d dice trimmed", passed, DICE));
+      fail($sformatf("%s: only %0d of %0d dice trimmed", label, passed, DICE));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Trim step error
+  // ---------------------------------------------------------------------------
+
+  task automatic check_trim_step(input real scale, input bit judged, input string label);
+    model.trim_scale = scale;
+    $display("%s: trim step x%.1f moves the bit-8 trial by %.2f LSB", label, scale, trial_move_lsb());
+    if (judged)
+      expect_failed(2.4, 5'b00100, label);
+    else
+      report_trim(2.4, label);
+    nominal_die();
   endtask
 
   // ---------------------------------------------------------------------------
@@ -595,42 +683,63 @@ module controller_tb;
   // ---------------------------------------------------------------------------
 
   initial begin
+    load_model();
+
+    start_case("prbs");
     check_prbs();
     en = 1'b0;
     cycles(3);
+    start_case("en low");
     check_parked(500, "en low");
+    start_case("wake");
     check_wake();
 
     phase_check = 1'b1;
     en          = 1'b1;
+    start_case("named");
     check_named();
+    start_case("split");
     check_split();
+    start_case("sweep");
     check_sweep();
 
+    start_case("saturated");
     expect_failed(9.0, 5'b00010, "saturated");
     expect_failed(-9.0, 5'b00010, "saturated");
-    die.chain_gain = 0.0;
+    nominal_die();
+
+    start_case("dead chain");
+    model.chain_scale = 0.0;
     expect_failed(3.0, 5'b10001, "dead chain");
-    die.chain_gain = 1.0;
+    nominal_die();
 
-    // At 0.4 and 1.8 times its design value the trim step moves the 4 mV
-    // trial by under 1 or over 4 LSB, so the live check must fail. At 1.4
-    // times it moves by 3.36 LSB, which the check can accept, so that case
-    // is only reported.
-    die.trim_gain = 0.4;
-    expect_failed(2.4, 5'b00100, "weak trim step");
-    die.trim_gain = 1.8;
-    expect_failed(2.4, 5'b00100, "strong trim step");
-    die.trim_gain = 1.4;
-    report_trim(2.4, "trim step x1.4");
-    die.trim_gain = 1.0;
+    // The live check accepts a trial move of 2 to 3 LSB. At 0.4 and 1.8
+    // times its fitted value the trim step moves it by about 1 or over 4 LSB,
+    // so the trim must fail. At 1.4 times the move is near 3.3 LSB, which
+    // the quantizer can read as 3 codes, so that case is only reported.
+    start_case("trim step");
+    check_trim_step(0.4, 1'b1, "weak trim step");
+    check_trim_step(1.8, 1'b1, "strong trim step");
+    check_trim_step(1.4, 1'b0, "trim step x1.4");
 
+    start_case("abort");
     check_abort();
+    nominal_die();
+    start_case("restart while busy");
     check_restart_ignored();
+    nominal_die();
+    start_case("code register");
     check_code_register();
-    check_noise();
+    nominal_die();
+
+    start_case("noise");
+    check_noise(175.0, "noise");
+    start_case("noise at tt");
+    check_noise(model.noise_v * 1e6, "noise at tt");
 
     $display("chop_tag: %0d samples checked", tag_checked);
+    foreach (missed[n])
+      $display("miss %s: %0d failures", missed[n], case_failures[missed[n]]);
     $display("failures = %0d", failures);
     if (failures == 0)
       $display("BENCH PASS");

@@ -37,37 +37,46 @@ rtl/ocavo_ctl.v wraps the controller for ngspice d_cosim with one 21-bit input v
 
 The make targets in mk/logic.mk are listed in Table 3.
 
-| Target      | Action                                                                      | Pass line           |
-|-------------|-----------------------------------------------------------------------------|---------------------|
-| ctl         | builds build/ctl/ocavo_ctl.so with vlnggen                                  |                     |
-| cosim-smoke | runs tests/logic/cosim_smoke.sp on the library and checks the sample phases | failures = 0        |
-| logic-bench | lints the RTL, builds controller_tb with Verilator and runs it              | BENCH PASS          |
-| logic-reset | runs reset_tb under Icarus and counts outputs that are x or z after reset   | unknown_outputs = 0 |
+| Target      | Action                                                                                          | Pass line           |
+|-------------|-------------------------------------------------------------------------------------------------|---------------------|
+| ctl         | builds build/ctl/ocavo_ctl.so with vlnggen                                                      |                     |
+| cosim-smoke | runs tests/logic/cosim_smoke.sp on the library and checks the sample phases                     | failures = 0        |
+| logic-bench | lints the RTL, builds controller_tb and the model with Verilator and runs it on model/tt.params | BENCH PASS          |
+| logic-reset | runs reset_tb under Icarus and counts outputs that are x or z after reset                       | unknown_outputs = 0 |
 
 ## 5. Testbench
 
-controller_tb drives the controller through die_model, which turns chop, track, trim and half into codes. The held voltage at the last clock of track is
+controller_tb drives the controller through the real-number model of the macro and SAR cell (model/ocavo_drive_model.sv, described in doc/notes_model.rst), which turns chop, track, reset, trim and half into codes and valid. The model takes its tt parameters from model/tt.params, named at run time by +params=, and the bench stops with an error if the file is missing or a line can't be read. Every case starts from the tt die with the noise off and sets only what it varies through the model's knobs, as Table 4 shows.
 
-held = chain_gain · (gain · (±x) + raw_offset + trim_gain · (cell − t · 0.5 mV)) + noise
+| Knob        | Default    | Set by                                                            |
+|-------------|------------|-------------------------------------------------------------------|
+| offset_v    | tt.params  | each trimmed die, as its raw offset                               |
+| reversing_v | tt.params  | split case, 0.4 mV                                                |
+| trim_scale  | 1          | trim step cases, 0.4, 1.8 and 1.4                                 |
+| chain_scale | 1          | dead chain, 0                                                     |
+| noise_scale | 0          | noise cases, 175 µV over noise_v, and 1 for the model's own noise |
+| reseed      | fixed seed | each noise case, with 0x0cab05e1d00df00d                          |
 
-where x is 0 during trims, cell is −0.25 mV for half = 10 and +0.25 mV for half = 11, and noise is an optional fixed-seed gaussian draw. The code is floor(held / 1.5625 mV) + 512, clamped to 0 to 1023, and valid is pulsed in tick 16.
+The residual of a trimmed die is the model's own offset at the held node referred to the input (residual_v), so it carries the model's trim step, search cell, hold gain and hold offset. Without noise the search leaves a die of positive sign between −cell and step − cell, and a negative die within the mirror of that, so the bound is b = max(cell, step − cell). At tt the step is 0.518 mV and the cell 0.233 mV, which gives b = 0.285 mV. A further 1 µV is allowed for settling. The live check is reported beside the trim step cases as the move of the bit-8 trial in LSB, (8·step − cell)·trim_scale·hold_gain·|gain_dac| / 1.5625 mV.
 
-Table 4 lists the cases. Every failure prints one line starting with FAIL, and the run ends with the failure count.
+Table 5 lists the cases. Every failure prints one line starting with FAIL and counts against the case that runs at the time, the phase and chop_tag monitors included. The run ends with a line `miss CASE: N failures` for each case that failed, and then `failures = N`, which sign-off reads as logic.failures. The count does not separate a fault of the controller from an effect of the model.
 
-| Case                  | Expectation                                                                                 |
-|-----------------------|---------------------------------------------------------------------------------------------|
-| PRBS                  | first 32 bits, 32831 bits against the recurrence, period 32767                              |
-| phases                | every sample has 20 ticks, track in ticks 0–7, reset in tick 19, chop moving only at tick 0 |
-| chop_tag              | equals the chop of the sample whose code was last captured                                  |
-| en low                | chop, track and reset parked for 500 clocks                                                 |
-| wake                  | en raised in each of the 20 ticks, outputs parked until a full first sample                 |
-| named offsets         | ±0.24, ±0.26, ±0.70, +2.4, +2.99, +3.01, ±7.4 mV end trim_ok within ±0.25 mV                |
-| sweep                 | −7.50 to +7.50 mV in 0.01 mV steps, each trim_ok within ±0.25 mV                            |
-| saturated             | ±9 mV ends with trim_ok low and the previous code                                           |
-| dead chain            | chain_gain = 0 ends with trim_ok low and the previous code                                  |
-| trim step 0.4 and 1.8 | fails the live check, previous code kept                                                    |
-| trim step 1.4         | reported only, because a 3.36 LSB move is inside the live check                             |
-| abort                 | en dropped in each of the seven steps restores the previous code                            |
-| restart while busy    | trim_start and trim_load during a trim change neither result nor length                     |
-| code register         | rst_n clears, trim_load restores, en toggling holds the code                                |
-| noise                 | 300 dice with 175 uV rms, at least 90% trimmed, every trimmed die within ±0.8 mV            |
+| Case                  | Expectation                                                                                  |
+|-----------------------|----------------------------------------------------------------------------------------------|
+| PRBS                  | first 32 bits, 32831 bits against the recurrence, period 32767                               |
+| phases                | every sample has 20 ticks, track in ticks 0–7, reset in tick 19, chop moving only at tick 0  |
+| chop_tag              | equals the chop of the sample last captured, compared on the falling edge that reads valid   |
+| en low                | chop, track and reset parked for 500 clocks                                                  |
+| wake                  | en raised in each of the 20 ticks, outputs parked until a full first sample                  |
+| named                 | raw ±0.24, ±0.26, ±0.70, +2.4, +2.99, +3.01, ±7.4 mV end trim_ok within ±b                   |
+| split                 | reversing_v 0.4 mV, raw −3.0 to +3.0 mV in 0.1 mV steps, trim_ok within ±(b + 0.4 mV)        |
+| sweep                 | 1501 dice over ±15 model trim steps (±7.77 mV at tt), each trim_ok within ±b                 |
+| saturated             | ±9 mV ends with trim_ok low and the previous code                                            |
+| dead chain            | chain_scale = 0 ends with trim_ok low and the previous code                                  |
+| trim step 0.4 and 1.8 | fails the live check, previous code kept                                                     |
+| trim step 1.4         | reported only, because its 3.3 LSB move can read as 3 codes, inside the live check           |
+| abort                 | en dropped in each of the seven steps restores the previous code                             |
+| restart while busy    | trim_start and trim_load during a trim change neither result nor length                      |
+| code register         | rst_n clears, trim_load restores, en toggling holds the code                                 |
+| noise                 | 300 dice with 175 µV rms held noise, at least 90% trimmed, every trimmed die within ±0.8 mV  |
+| noise at tt           | the same 300 dice and rules with the model's own held noise (noise_scale 1)                  |
