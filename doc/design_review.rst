@@ -28,11 +28,12 @@ Table 1. Findings
      - blocker
      - Mid-rise stand-in with its edge at 0 V, 0.25 mV search cell against the
        trial, two-sided verify.
-     - Covered: logic bench sweep of ±7.5 mV in 0.01 mV steps and the named
-       cases (tests/logic/controller_tb.sv); offset_trimmed rows over 10 seeds
-       run in CI. The offset part that reverses with chop, which split the
-       held samples of the two chop states and limited the noise-free search
-       (doc/design_notes.rst, 3.11), is held by F1.
+     - Covered: logic bench on the model, 1501 dice over ±15 trim steps
+       (±7.77 mV at tt) and the named cases (tests/logic/controller_tb.sv);
+       offset_trimmed rows over 10 seeds run in CI. The offset part that
+       reverses with chop, which split the held samples of the two chop
+       states and limited the noise-free search (doc/design_notes.rst, 3.11),
+       is held by F1.
    * - R2
      - Figures read through the quantizer are 0 or at least 1.56 mV.
      - major
