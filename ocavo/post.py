@@ -122,7 +122,14 @@ TONE_START, TONE_SAMPLES, TONE_CYCLES = 2.1e-6, 128, 13
 
 
 def thd(folder):
-    vdd = supply(folder)
+    offset, demodulated = thd_samples(folder)
+    emit("offset_mv", offset * 1e3)
+    emit("thd_dbc", measure.thd_dbc(demodulated, TONE_CYCLES))
+
+
+def thd_samples(folder, vdd=None):
+    """Offset at rest and the demodulated tone samples, in volts."""
+    vdd = vdd or supply(folder)
     record = measure.read_wrdata(os.path.join(folder, "thd.txt"), ["track", "chop", "held", "x"])
     instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=REST_START)
     rest = held[instants < TONE_START][:REST_SAMPLES]
@@ -133,9 +140,7 @@ def thd(folder):
     if len(held) < TONE_SAMPLES:
         raise MeasureError(f"{len(held)} tone samples, {TONE_SAMPLES} needed")
     offset = float(np.mean(rest))
-    demodulated = sign * (held - offset)
-    emit("offset_mv", offset * 1e3)
-    emit("thd_dbc", measure.thd_dbc(demodulated, TONE_CYCLES))
+    return offset, sign * (held - offset)
 
 
 # ---------------------------------------------------------------------------

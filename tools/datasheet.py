@@ -1,0 +1,806 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# datasheet.py  Datasheet and curves from a whole sign-off run
+# ---------------------------------------------------------------------------
+"""python3 tools/datasheet.py [--root RUN_ROOT] [--noise DIR] [--out doc/datasheet.rst]"""
+import argparse
+import os
+import re
+import sys
+import textwrap
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from ocavo import curves, measure, post, sheet  # noqa: E402
+from ocavo.measure import MeasureError  # noqa: E402
+from ocavo.sheet import SheetError  # noqa: E402
+
+CONFIG = "signoff/ocavo_drive.toml"
+TYPICAL = "tt_27C_1v80"
+NOISE_RUN = "build/noise/spec/noise/" + TYPICAL
+GENERATOR = "tools/datasheet.py"
+
+# top-cell ports, in the order of the subcircuit line
+PORTS = [
+    ("vdd", "supply", "positive supply"),
+    ("vss", "supply", "ground"),
+    ("inp", "input", "positive signal input"),
+    ("inn", "input", "negative signal input"),
+    ("vcm", "input", "common-mode reference of the SAR cell, which also charges the plates during reset"),
+    ("en", "input", "high is active, low is power-down"),
+    ("chop", "input", "PRBS bit of the sample, high crosses the signal"),
+    ("track", "input", "high connects the driver to the sampling capacitors"),
+    ("reset", "input", "high takes both plates of each capacitor to vcm"),
+    ("trim4", "input", "sign of the offset trim code"),
+    ("trim3", "input", "offset trim magnitude, most significant bit"),
+    ("trim2", "input", "offset trim magnitude"),
+    ("trim1", "input", "offset trim magnitude"),
+    ("trim0", "input", "offset trim magnitude, least significant bit (0.5 mV)"),
+    ("half1", "input", "0.25 mV search cell on (used by the trim search only)"),
+    ("half0", "input", "polarity of the search cell"),
+    ("dacp", "inout", "positive DAC-side plate, charged by the driver and switched by the SAR"),
+    ("dacn", "inout", "negative DAC-side plate"),
+    ("cmpp", "output", "positive comparator-side plate, at vcm during reset and track"),
+    ("cmpn", "output", "negative comparator-side plate"),
+]
+
+
+def fail(message):
+    sys.exit(f"datasheet.py: {message}")
+
+
+# ---------------------------------------------------------------------------
+# reStructuredText
+# ---------------------------------------------------------------------------
+
+def heading(text, rule="="):
+    return [text, rule * len(text), ""]
+
+
+def table(title, header, rows):
+    """A simple table with a numbered title, columns aligned."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    for row in rows:
+        if any(cell.strip() == "" for cell in row):
+            raise SheetError(f"{title}: a blank cell")
+    widths = [max(len(header[k]), *(len(row[k]) for row in rows)) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [title, "", rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def figure(path, caption):
+    return [f".. figure:: {path}", "   :width: 90%", ""] + ["   " + text for text in caption] + [""]
+
+
+def rewrap(lines, width=88):
+    """Fill every plain paragraph to width, leaving tables, headings and
+    directives as they are."""
+    blocks, block = [], []
+    for line in lines + [""]:
+        if line.strip():
+            block.append(line)
+            continue
+        if block:
+            blocks.append(block)
+            block = []
+        blocks.append([""])
+    filled = []
+    for block in blocks:
+        plain = (block[0].strip() and not block[0].startswith("..")
+                 and not any(re.fullmatch(r"\s*[=\-]+(\s+[=\-]+)*\s*", line) for line in block)
+                 and not block[0].lstrip().startswith(":"))
+        if plain:
+            indent = block[0][:len(block[0]) - len(block[0].lstrip())]
+            text = " ".join(line.strip() for line in block)
+            filled += textwrap.wrap(text, width, initial_indent=indent, subsequent_indent=indent,
+                                    break_long_words=False, break_on_hyphens=False)
+        else:
+            filled += block
+    while filled and not filled[-1]:
+        filled.pop()
+    return filled
+
+
+def number(value, digits=4):
+    if value is None:
+        raise SheetError("a figure is missing")
+    return f"{value:.{digits}g}"
+
+
+# ---------------------------------------------------------------------------
+# run
+# ---------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, root, config):
+        self.root = root
+        self.config_path = config
+        self.name = os.path.splitext(os.path.basename(config))[0]
+        self.folder = os.path.join(root, "build", "signoff", self.name)
+        self.report = sheet.read_report(os.path.join(self.folder, "report.json"))
+        self.date = sheet.run_date(os.path.join(self.folder, "report.json"))
+        self.commit = sheet.run_commit(root, self.report)
+        self.table = sheet.read_table(os.path.join(self.folder, "spec", "table.md"))
+        self.values = sheet.read_values(os.path.join(self.folder, "spec", "values.csv"))
+        self.config = sheet.load_config(root, config)
+        self.rows = sheet.spec_rows(self.config)
+        self.paired = sheet.match_rows(self.table, self.rows)
+        self.corners = {corner["name"]: corner for corner in self.config["corner"]}
+        if TYPICAL not in self.corners:
+            raise SheetError(f"the run has no corner {TYPICAL}")
+        self.verdict = self.report["verdict"]
+        self.command = f"signoff run {config}"
+
+    def label(self):
+        return f"commit {self.commit}, {self.date}, ``{self.command}``"
+
+    def row(self, name):
+        for row, line in self.paired:
+            if row.name == name:
+                return row, line
+        raise SheetError(f"row {name} is not in the run's table")
+
+    def row_by_figure(self, figure):
+        """The row that judges a figure at every corner of the run."""
+        found = [(row, line) for row, line in self.paired if row.figure == figure and not row.corners]
+        if len(found) != 1:
+            raise SheetError(f"{len(found)} rows judge {figure} at every corner, expected one")
+        return found[0]
+
+    def row_values(self, name):
+        if name not in self.values:
+            raise SheetError(f"values.csv has no value of row {name}")
+        return self.values[name]
+
+    def value(self, name, where):
+        for value in self.row_values(name):
+            if value.where == where:
+                return value
+        raise SheetError(f"values.csv has no value of row {name} at {where}")
+
+    def bench_folder(self, bench, where):
+        path = os.path.join(self.folder, "spec", bench, where.replace(" sample ", "_sample_"))
+        if not os.path.isdir(path):
+            raise SheetError(f"no run folder {path}")
+        return path
+
+    def vdd(self, where):
+        corner = where.split(" sample ")[0]
+        if corner not in self.corners:
+            raise SheetError(f"{where} is not a corner of the run")
+        return float(self.corners[corner]["vdd"])
+
+    def view(self, values, folder=None):
+        """The run's label of the values, with the cells that the run folder
+        holds as extractions where the label is schematic."""
+        label = sheet.view_of(values)
+        folder = folder or self.bench_folder(*self.first_folder(values))
+        extracted = sheet.extracted_cells(os.path.join(folder, "cells.spice"))
+        if label == "schematic" and extracted:
+            return f"schematic label, {' and '.join(extracted)} extracted"
+        return label
+
+    def first_folder(self, values):
+        row = next(row for row in self.rows if row.name == values[0].row)
+        return row.figure.split(".")[0], values[0].where
+
+    def note(self, check, pattern):
+        for text in self.report["checks"].get(check, {}).get("notes", []):
+            if re.search(pattern, text):
+                return text
+        raise SheetError(f"report.json has no {check} note matching '{pattern}'")
+
+
+def where_words(where):
+    match = re.fullmatch(r"(\S+) sample (\d+)", where)
+    if match:
+        return f"sample {match.group(2)}, {match.group(1)}"
+    return where
+
+
+# ---------------------------------------------------------------------------
+# sections
+# ---------------------------------------------------------------------------
+
+def description(run):
+    lines = heading("1. Description")
+    lines += [
+        "ocavo-drive is a SKY130 hard macro that drives the 1 pF sampling capacitors of a",
+        "10-bit, 10 MS/s SAR cell from a fully differential class-AB amplifier. A random",
+        "chopper, driven by a PRBS bit every sample, crosses the input at the amplifier's",
+        "summing nodes, and the receiver multiplies each code by the same bit. The",
+        "amplifier's offset is not crossed, so it appears as the plain mean of the held",
+        "samples, and a signed 5-bit current trim cancels it at production. The macro",
+        "powers down between bursts and wakes within 500 ns.",
+        "",
+        "The signal enters through res_high_po input resistors and a transmission-gate",
+        "chopper into the summing nodes of a two-stage Miller-compensated amplifier with a",
+        "PMOS input pair, a trim DAC on its first-stage loads and a Monticelli class-AB",
+        "output. Equal feedback resistors set a gain of -1. A resistive common-mode loop",
+        "holds the outputs at vcm, and a constant-gm bias generator with start-up and",
+        "power-down feeds every block. The outputs charge 1 pF cap_mim_m3_1 capacitors",
+        "through track switches. While track is high the comparator-side plates (cmpp,",
+        "cmpn) sit at vcm, and the sample is taken when track falls. The DAC-side plates",
+        "(dacp, dacn) are then switched by the SAR, and the comparator reads cmpp less",
+        "cmpn. A controller in SystemVerilog produces chop, track and reset and runs the",
+        "production trim. It is not part of the macro's analog cell.",
+        "",
+        "Every voltage figure is differential. An offset is referred to the macro input.",
+        "",
+    ]
+    return lines
+
+
+def pins(run):
+    path = os.path.join(run.root, "cells", "ocavo_drive.spice")
+    text = sheet.read_text(path)
+    match = re.search(r"^\.subckt\s+ocavo_drive\s+((?:.*\n\+.*)*.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SheetError(f"{path}: no .subckt ocavo_drive line")
+    ports = match.group(1).replace("\n+", " ").split()
+    known = {name: (direction, words) for name, direction, words in PORTS}
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise SheetError(f"ports with no description: {', '.join(unknown)}")
+    lines = heading("2. Pins")
+    lines += ["The top cell is ocavo_drive. Table 1 lists its ports in the order of its subcircuit.", ""]
+    lines += table("Table 1. Ports", ["Port", "Direction", "Function"],
+                   [[port, *known[port]] for port in ports])
+    return lines
+
+
+def deck_value(text, pattern, what):
+    match = re.search(pattern, text, re.MULTILINE)
+    if not match:
+        raise SheetError(f"the settle deck does not give the {what}")
+    return match.group(1)
+
+
+def conditions(run):
+    folder = run.bench_folder("settle", TYPICAL)
+    deck = sheet.read_text(os.path.join(folder, "run.sp"))
+    vcm = float(deck_value(deck, r"^vcm\s+vcm\s+0\s+(\S+)", "vcm source"))
+    source = deck_value(deck, r"^rsrcp\s+srcp\s+inp\s+(\S+)", "source resistor")
+    high = float(deck_value(deck, r"^vsrcp\s+srcp\s+0\s+(\S+)", "positive source"))
+    low = float(deck_value(deck, r"^vsrcn\s+srcn\s+0\s+(\S+)", "negative source"))
+    comparator = deck_value(deck, r"^ccmpp\s+cmpp\s+0\s+(\S+)", "comparator load")
+    supplies = [float(corner["vdd"]) for corner in run.corners.values()]
+    temperatures = [float(corner["temp"]) for corner in run.corners.values()]
+
+    lines = heading("3. Operating conditions")
+    lines += [
+        "Table 2 gives the conditions under which the characteristics of section 4 hold.",
+        "The source and load figures are those that every testbench of the run applies,",
+        "read from the settling testbench's deck.",
+        "",
+    ]
+    lines += table("Table 2. Operating conditions", ["Quantity", "Value"], [
+        ["Supply vdd", f"{min(supplies):g} to {max(supplies):g} V"],
+        ["Ambient temperature", f"{min(temperatures):g} to {max(temperatures):g} C"],
+        ["Common-mode reference vcm", f"{vcm:g} V"],
+        ["Input common mode", f"{(high + low) / 2:g} V"],
+        ["Full-scale input", f"{2 * (high - low):g} V peak-to-peak differential"],
+        ["Source impedance", f"{source} ohm a side"],
+        ["Sampling capacitors (dacp to cmpp, dacn to cmpn)", "1 pF cap_mim_m3_1 a side"],
+        ["Comparator-side load (cmpp, cmpn)", f"{comparator.replace('f', ' fF')} a side"],
+        ["Sample rate", "10 MS/s (section 5)"],
+        ["Trim conditions", "27 C, 1.8 V"],
+    ])
+    lines += [
+        "Table 3 lists the corners of the run. The slow and fast corners take the",
+        "resistor and capacitor corners given with them.",
+        "",
+    ]
+    lines += table("Table 3. Corners", ["Corner", "Transistors", "Supply (V)", "Temperature (C)", "R and C"],
+                   [[name, corner["process"], f"{float(corner['vdd']):.2f}", f"{float(corner['temp']):g}",
+                     corner.get("res", "typical")] for name, corner in run.corners.items()])
+    return lines
+
+
+def characteristic_rows(run, rows):
+    body = []
+    for row, line in rows:
+        values = run.values.get(row.name, [])
+        if line.worst is None:
+            worst = where = spread = "not measured"
+            view = "none"
+        else:
+            worst = number(line.worst)
+            where = where_words(line.where) if line.where else "every corner"
+            if line.least is None or line.greatest is None:
+                raise SheetError(f"row {row.name} has a worst figure but no range")
+            spread = f"{number(line.least)} to {number(line.greatest)}"
+            view = sheet.view_of(values) if values else "none"
+            if not values:
+                raise SheetError(f"row {row.name} has a worst figure but no values")
+        body.append([row.about, line.limit or "reported", worst, line.unit or "-", where, spread,
+                     line.status, view])
+    return body
+
+
+def characteristics(run):
+    specification = [(row, line) for row, line in run.paired if row.source != "project" and not row.stretch]
+    stretch = [(row, line) for row, line in run.paired if row.source != "project" and row.stretch]
+    project = [(row, line) for row, line in run.paired if row.source == "project"]
+    missing = [row.name for row in run.rows if row.name not in {pair[0].name for pair in run.paired}]
+    if missing:
+        raise SheetError(f"rows of the configuration missing from the table: {', '.join(missing)}")
+
+    extracted = sheet.extracted_cells(os.path.join(run.bench_folder("settle", TYPICAL), "cells.spice"))
+    if not extracted:
+        raise SheetError("the run simulated no extracted cell")
+    schematic = run.note("spec", "no layout extracted").split(":")[0]
+    header = ["Parameter", "Limit", "Worst", "Unit", "Where", "Least to greatest", "Status", "View"]
+    lines = heading("4. Electrical characteristics")
+    lines += [
+        f"Every figure in this section comes from the whole sign-off run of {run.label()},",
+        f"whose verdict was {run.verdict}. Worst is the figure nearest its limit over every",
+        "corner and mismatch sample that the row names, and Where is the corner or sample",
+        "that gave it. A row whose bench is not built yet is listed as not measured, with",
+        "its status.",
+        "",
+        "The View column gives the netlist label of each row's values in the run's",
+        f"values.csv. In the run folders the {' and '.join(extracted)} netlist is the one",
+        f"extracted from the drawn layout by the project, and {schematic} are simulated",
+        "from their SPICE netlists, as the run notes. The run labels these figures",
+        "schematic.",
+        "",
+    ]
+    lines += heading("4.1 Specification", "-")
+    lines += ["Table 4 lists the rows of the specification, which every release must meet.", ""]
+    lines += table("Table 4. Rows of the specification", header, characteristic_rows(run, specification))
+    lines += heading("4.2 Reported and stretch rows", "-")
+    lines += ["Table 5 lists the rows that the specification reports or sets as a stretch. They",
+              "gate nothing.", ""]
+    lines += table("Table 5. Reported and stretch rows", header, characteristic_rows(run, stretch))
+    lines += heading("4.3 Project rows and goals", "-")
+    lines += ["Table 6 lists the rows that the project adds beside the specification.", ""]
+    lines += table("Table 6. Project rows", header, characteristic_rows(run, project))
+    goals = run.report["checks"].get("goals", {}).get("items", [])
+    if not goals:
+        raise SheetError("report.json has no goals")
+    lines += ["Table 7 gives the project's goals on those figures, as the run judged them.", ""]
+    lines += table("Table 7. Project goals", ["Goal", "Status", "Run"],
+                   [[item["name"], item["status"], item["text"]] for item in goals])
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# timing, trim, noise
+# ---------------------------------------------------------------------------
+
+def timing(run, wake):
+    record = wake[TYPICAL]["record"]
+    vdd = run.vdd(TYPICAL)
+    rises = measure.rising_edges(record["time"], record["track"], vdd / 2)
+    falls = measure.falling_edges(record["time"], record["track"], vdd / 2)
+    periods = np.diff(falls)
+    widths = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
+    if len(periods) < 10 or len(widths) < 10:
+        raise SheetError("the wake record has too few samples for the timing")
+    period = float(np.median(periods))
+    width = float(np.median(widths))
+    tick = period / 20
+
+    lines = heading("5. Timing of a sample")
+    lines += [
+        f"A sample takes {period * 1e9:.1f} ns, 20 ticks of {tick * 1e9:.2f} ns from the controller's",
+        "200 MHz clock. chop changes only at the start of tick 0, track is high for ticks",
+        "0 to 7 and the sample is taken when track falls. The SAR converts during ticks 8",
+        "to 18, and reset takes both plates of each capacitor to vcm in tick 19. Table 8",
+        f"gives the phases, with the period and track width measured on the wake record at",
+        f"{TYPICAL} of the run.",
+        "",
+    ]
+    lines += table("Table 8. Phases of one sample", ["Ticks", "track", "reset", "chop", "Duration"], [
+        ["0 to 7", "1", "0", "set at the start of tick 0", f"{width * 1e9:.1f} ns, measured"],
+        ["8 to 18", "0", "0", "held", f"{11 * tick * 1e9:.0f} ns"],
+        ["19", "0", "1", "held", f"{tick * 1e9:.0f} ns"],
+        ["0 to 19", "-", "-", "-", f"{period * 1e9:.1f} ns, measured"],
+    ])
+    lines += [
+        "The held voltage seen by the comparator is the input times a gain below one,",
+        "because each 1 pF capacitor shares its charge with the comparator-side load when",
+        "track opens. The trim testbench measures this gain in both chop states on every",
+        "mismatch sample.",
+        "",
+    ]
+    return lines
+
+
+def trim_gain(run):
+    row, _ = run.row_by_figure("trim.offset_27_mv")
+    gains = []
+    for value in run.row_values(row.name):
+        folder = run.bench_folder("trim", value.where)
+        gains.append(sheet.read_figures(folder, ["gain"])["gain"])
+    if not gains:
+        raise SheetError("no trim run gave a gain")
+    return np.array(gains)
+
+
+def trim_section(run, gains, mismatch, computed):
+    row27, line27 = run.row("offset_trimmed_27")
+    lines = heading("6. Trim")
+    lines += [
+        "The offset is trimmed once, at 27 C and 1.8 V, with both inputs at the input",
+        "common mode. The controller alternates chop on every sample, so each sum holds",
+        "both chop states equally and the part of the offset that reverses with chop",
+        "cancels. It takes a 16-sample sum of 2 code - 1023 for the sign and for each of",
+        "the magnitude bits 8 to 1, with the 0.25 mV search cell adding back half a step",
+        "during the trials, then checks the codes one step either side with 8 samples",
+        "each. The code is written to trim4 to trim0 and held by the controller until",
+        "reset. A positive code lowers the held voltage by 0.5 mV a step, input-referred,",
+        "and the range is -7.5 to +7.5 mV.",
+        "",
+        "Table 9 gives the gain from the input to the held comparator voltage, which the",
+        f"trim testbench prints for each of its {len(gains)} mismatch samples at {TYPICAL}",
+        f"({run.label()}, view {run.view(run.row_values(row27.name))}).",
+        "The gain is below one because of the charge shared with the comparator side.",
+        "",
+    ]
+    lines += table("Table 9. Gain from the input to the held voltage", ["Quantity", "Value"], [
+        ["Mean gain", f"{np.mean(gains):.4f}"],
+        ["Least and greatest", f"{np.min(gains):.4f} and {np.max(gains):.4f}"],
+    ])
+    offsets, reversing, after, codes, ok = computed
+    lines += [
+        f"Table 10 gives the offset before and after trim over the {len(offsets)} static mismatch",
+        f"samples of {mismatch['label']}. The offset after trim is computed from each",
+        "sample's offset m and chop-reversing part d by the search's own arithmetic",
+        f"(0.5 mV step, 0.25 mV search cell, the stand-in's quantizer and the mean gain",
+        "above, no noise). These are not trims run on transistors. Those are the trimmed",
+        "offset rows of section 4.",
+        "",
+    ]
+    lines += table("Table 10. Offset before and after trim, computed from the static runs",
+                   ["Quantity", "Value"], [
+                       ["Samples", f"{len(offsets)}"],
+                       ["Sigma of the offset before trim", f"{np.std(offsets, ddof=1):.3f} mV"],
+                       ["Largest offset before trim", f"{np.max(np.abs(offsets)):.3f} mV"],
+                       ["Samples the search rejects", f"{int(np.sum(~ok))}"],
+                       ["Largest offset after trim", f"{np.max(np.abs(after[ok])):.3f} mV"],
+                       ["Largest code", f"{int(np.max(np.abs(codes)))}"],
+                   ])
+    return lines
+
+
+def read_mismatch(root):
+    path = os.path.join(root, "doc", "mismatch.rst")
+    text = sheet.read_text(path)
+    run = re.search(r"The run was ``([^`]+)``", text)
+    if not run:
+        raise SheetError(f"{path}: no run named")
+    flat = " ".join(text.split())
+    if "on the schematic" in flat:
+        view = "schematic"
+    elif "on the extracted" in flat:
+        view = "extracted"
+    else:
+        raise SheetError(f"{path}: no view named")
+    samples = re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(samples) < 2:
+        raise SheetError(f"{path}: no sample table")
+    try:
+        offsets = np.array([float(sample[1]) for sample in samples])
+        reversing = np.array([float(sample[2]) for sample in samples])
+    except ValueError as error:
+        raise SheetError(f"{path}: {error}") from error
+    commit = sheet.git_last_change(root, "doc/mismatch.rst")
+    return {"offsets": offsets, "reversing": reversing, "view": view,
+            "label": f"``{run.group(1)}`` on the {view} (recorded in commit {commit})"}
+
+
+def noise_section(run, noise_folder):
+    figures = sheet.read_figures(noise_folder, ["noise_uv"], logs=("run.log",))
+    same = sheet.same_cells(os.path.join(noise_folder, "cells.spice"),
+                            os.path.join(run.bench_folder("settle", TYPICAL), "cells.spice"))
+    if not same:
+        raise SheetError(f"{noise_folder} simulated other cells than the sign-off run")
+    settle_row = run.row_by_figure("settle.error_mv")[0]
+    view = run.view(run.row_values(settle_row.name)[:1], noise_folder)
+    date = sheet.run_date(os.path.join(noise_folder, "run.log"))
+    lines = heading("7. Noise")
+    lines += [
+        "ngspice has no periodic noise analysis and its devices are silent in a transient,",
+        "so the sampled noise is an estimate from a closed-loop .noise analysis in the",
+        "track phase. The output noise at the DAC-side plates is integrated from 1 kHz to",
+        "10 GHz, so it includes the track switches' kT/C but not that of the",
+        "comparator-side switches.",
+        "",
+        "Table 11 gives the estimate.",
+        "",
+    ]
+    lines += table("Table 11. Sampled noise, .noise estimate", ["Quantity", "Value"], [
+        ["Noise at dacp less dacn, track phase", f"{figures['noise_uv']:.0f} uV rms"],
+        ["Corner", TYPICAL],
+        ["Run", f"``make noise`` at {TYPICAL} only, {date}"],
+        ["Cells", f"the same netlists as the sign-off run of commit {run.commit}"],
+        ["View", view],
+    ])
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# curves
+# ---------------------------------------------------------------------------
+
+def save(figure_object, path, run_words):
+    figure_object.tight_layout()
+    figure_object.savefig(path, dpi=100, metadata={
+        "Software": f"{GENERATOR} (make datasheet)",
+        "Description": f"Generated by {GENERATOR} from {run_words}. Do not edit by hand.",
+    })
+    plt.close(figure_object)
+    if os.path.getsize(path) > 100_000:
+        raise SheetError(f"{path} is over 100 kB")
+
+
+def settle_curve(run, folder_out):
+    row, line = run.row_by_figure("settle.error_mv")
+    where = line.where
+    folder = run.bench_folder("settle", where)
+    settled = curves.settle_curves(folder, run.vdd(where))
+    at_40 = max((abs(curves.error_at(time, error, 40e-9)) for _, time, error in settled))
+    if abs(at_40 - run.value(row.name, where).value) > 1e-3 + 0.01 * abs(at_40):
+        raise SheetError(f"the settle record at {where} reads {at_40:.4g} mV at 40 ns, the run "
+                         f"{run.value(row.name, where).value:.4g} mV")
+    view = run.view([run.value(row.name, where)], folder)
+
+    plot, axes = plt.subplots(figsize=(6.4, 3.4))
+    for name, time, error in settled:
+        axes.plot(time * 1e9, error, label=f"chop {name}")
+    axes.axhline(0.8, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-0.8, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(40, color="black", linestyle=":", linewidth=0.8)
+    axes.set_ylim(-5, 5)
+    axes.set_xlim(-10, 120)
+    axes.set_xlabel("time after the chop edge (ns)")
+    axes.set_ylabel("output error (mV)")
+    axes.set_title(f"settling after a full-scale reversal, {where}")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    save(plot, os.path.join(folder_out, "settle.png"), f"the sign-off run of commit {run.commit}")
+    caption = [
+        f"Figure 1. Differential output (dacp less dacn) against its value 1 us later, after",
+        f"a full-scale chopper reversal with track held on, at {where}, the worst corner of",
+        f"row {row.name} ({at_40:.3f} mV at 40 ns). The band is 0.8 mV. View: {view}.",
+        f"Run: {run.label()}, record spec/settle/{where}/settle.txt.",
+    ]
+    return "settle.png", caption
+
+
+def thd_curve(run, folder_out):
+    row, _ = run.row_by_figure("thd.thd_dbc")
+    folder = run.bench_folder("thd", TYPICAL)
+    frequency, level = curves.thd_spectrum(folder, run.vdd(TYPICAL))
+    _, demodulated = post.thd_samples(folder, run.vdd(TYPICAL))
+    thd = measure.thd_dbc(demodulated, post.TONE_CYCLES)
+    judged = run.value(row.name, TYPICAL)
+    if abs(thd - judged.value) > 0.05:
+        raise SheetError(f"the thd record reads {thd:.2f} dBc, the run {judged.value:.2f} dBc")
+
+    plot, axes = plt.subplots(figsize=(6.4, 3.4))
+    shown = np.maximum(level, -140)
+    axes.vlines(frequency[1:] * 10, -140, shown[1:], linewidth=1.2)
+    axes.set_ylim(-140, 5)
+    axes.set_xlim(0, 5)
+    axes.set_xlabel("frequency (MHz), fs = 10 MHz")
+    axes.set_ylabel("level (dBc)")
+    axes.set_title(f"demodulated spectrum, 128 samples, {TYPICAL}")
+    axes.grid(alpha=0.3)
+    save(plot, os.path.join(folder_out, "thd_spectrum.png"), f"the sign-off run of commit {run.commit}")
+    caption = [
+        f"Figure 2. Spectrum of 128 held samples of a -1 dBFS tone at 13/128 of fs",
+        f"(1.016 MHz), demodulated by the chop bits after the offset of 16 samples at rest",
+        f"is subtracted, at {TYPICAL}. THD (harmonics 2 to 5) is {thd:.1f} dBc. Bins below",
+        f"-140 dBc are drawn at -140 dBc. View: {run.view([judged], folder)}.",
+        f"Run: {run.label()}, record spec/thd/{TYPICAL}/thd.txt.",
+    ]
+    return "thd_spectrum.png", caption
+
+
+def offset_curve(mismatch, computed, folder_out):
+    offsets, reversing, after, codes, ok = computed
+    plot, axes = plt.subplots(figsize=(6.4, 3.4))
+    index = np.arange(1, len(offsets) + 1)
+    axes.plot(index, offsets, "o", markersize=3, label="before trim (static run)")
+    axes.plot(index[ok], after[ok], "s", markersize=3, label="after trim (computed)")
+    if np.any(~ok):
+        axes.plot(index[~ok], offsets[~ok], "x", color="red", label="search rejects")
+    axes.axhline(0.8, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-0.8, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("input-referred offset (mV)")
+    axes.set_title("offset before and after trim, tt, 27 C")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    save(plot, os.path.join(folder_out, "offset_trim.png"), "the static runs of doc/mismatch.rst")
+    caption = [
+        "Figure 3. Input-referred offset of each static mismatch sample before trim, and",
+        "after trim as computed from its m and d by the search's arithmetic (not trimmed",
+        f"on transistors). Static runs: {mismatch['label']}.",
+    ]
+    return "offset_trim.png", caption
+
+
+def wake_curve(run, wake, folder_out):
+    row, line = run.row_by_figure("wake.error_mv")
+    where = line.where
+    sequence = wake[where]
+    record = sequence["record"]
+    rise = sequence["rises"][0]
+    first, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise, sequence["falls"])
+    time = record["time"]
+    chosen = (time >= rise - 100e-9) & (time <= rise + 1.2e-6)
+
+    plot, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
+                                        gridspec_kw={"height_ratios": [1, 2]})
+    upper.plot((time[chosen] - rise) * 1e9, record["en"][chosen], label="en")
+    upper.plot((time[chosen] - rise) * 1e9, record["track"][chosen], label="track", linewidth=0.8)
+    upper.set_ylabel("V")
+    upper.legend(fontsize=8, loc="right")
+    instants = sequence["instants"]
+    inside = (instants > rise) & (instants <= rise + 1.2e-6)
+    lower.plot((instants[inside] - rise) * 1e9, sequence["errors"][inside], "o-", markersize=3)
+    lower.axhline(0.8, color="grey", linestyle="--", linewidth=0.8)
+    lower.axhline(-0.8, color="grey", linestyle="--", linewidth=0.8)
+    lower.axvline(500, color="black", linestyle=":", linewidth=0.8)
+    lower.set_ylim(-2, 2)
+    lower.set_xlabel("time after en rises (ns)")
+    lower.set_ylabel("held sample error (mV)")
+    upper.set_title(f"wake from power-down, {where}")
+    lower.grid(alpha=0.3)
+    upper.grid(alpha=0.3)
+    save(plot, os.path.join(folder_out, "wake.png"), f"the sign-off run of commit {run.commit}")
+    caption = [
+        f"Figure 4. Wake from cold power-down at {where}, the worst corner of row {row.name}:",
+        "en and track, and the error of each held sample against the settled mean of its",
+        f"chop state. The first sample that stays within 0.8 mV is taken {delay * 1e9:.0f} ns after en",
+        f"rises. View: {run.view([run.value(row.name, where)], run.bench_folder('wake', where))}. "
+        f"Run: {run.label()}, record",
+        f"spec/wake/{where}/wake.txt.",
+    ]
+    return "wake.png", caption
+
+
+def wake_table(run, wake):
+    row, _ = run.row_by_figure("wake.error_mv")
+    rows = []
+    for where, sequence in wake.items():
+        cells = [where]
+        for rise in sequence["rises"][:3]:
+            first, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise,
+                                                sequence["falls"])
+            count = int(np.sum((sequence["instants"] > rise) & (sequence["instants"] <= sequence["instants"][first])))
+            cells.append(f"{delay * 1e9:.0f} ns (sample {count})")
+        if len(cells) != 4:
+            raise SheetError(f"the wake record at {where} has {len(cells) - 1} wakes, expected 3")
+        rows.append(cells)
+    lines = [
+        "Table 12 gives the earliest sample after en rises from which every held sample is",
+        "within 0.8 mV of the settled value of its chop state, for a wake from cold and",
+        "after 50 ns and 2 us in power-down. en rises 0.5 ns before a sampling instant, the",
+        "phase that leaves the least time. The count starts at the first sample after en",
+        f"rises. View: {run.view(run.row_values(row.name))}. Run: {run.label()}, records",
+        "spec/wake/CORNER/wake.txt.",
+        "",
+    ]
+    lines += table("Table 12. Earliest good sample after enable",
+                   ["Corner", "From cold", "After 50 ns off", "After 2 us off"], rows)
+    return lines
+
+
+def curves_section(run, wake, mismatch, computed, folder_out, relative):
+    lines = heading("8. Typical curves")
+    lines += ["The curves below are drawn from the records of the runs named under each.", ""]
+    for name, caption in (settle_curve(run, folder_out), thd_curve(run, folder_out),
+                          offset_curve(mismatch, computed, folder_out), wake_curve(run, wake, folder_out)):
+        lines += figure(f"{relative}/{name}", caption)
+    lines += wake_table(run, wake)
+    return lines
+
+
+def layout_section(run, doc_folder):
+    report_path = os.path.join(run.root, "build", "signoff", "amplifier", "report.json")
+    report = sheet.read_report(report_path)
+    checks = report["checks"]
+    results = []
+    for check in ("drc", "lvs", "pex"):
+        items = checks.get(check, {}).get("items", [])
+        if not items:
+            raise SheetError(f"{report_path}: no {check} result")
+        results.append([check.upper(), checks[check]["status"], items[0]["text"]])
+    area = report["figures"].get("amplifier.area_um2")
+    if area is None:
+        raise SheetError(f"{report_path}: no amplifier area")
+    if not os.path.exists(os.path.join(doc_folder, "amplifier_layout.png")):
+        raise SheetError("doc/amplifier_layout.png is missing")
+    lines = heading("9. Layout")
+    lines += [
+        "The amplifier is drawn with common-centroid input and control pairs, dummies and",
+        "a unit-cell trim DAC, and extracted with capacitance only. The other blocks are",
+        f"schematics with estimated wire loads. The drawn amplifier covers {area:.0f} um2.",
+        f"Table 13 gives its checks from ``signoff run signoff/amplifier.toml`` of the same",
+        f"run, commit {run.commit}.",
+        "",
+    ]
+    lines += table("Table 13. Checks of the drawn amplifier", ["Check", "Status", "Result"], results)
+    lines += figure("amplifier_layout.png", ["Figure 5. Layout of the amplifier (layout/plot.py)."])
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------
+
+def build(args):
+    run = Run(args.root, args.config)
+    os.makedirs(args.figures, exist_ok=True)
+    doc_folder = os.path.dirname(os.path.abspath(args.out))
+    relative = os.path.relpath(args.figures, doc_folder)
+
+    wake = {}
+    _, wake_line = run.row_by_figure("wake.error_mv")
+    for where in run.corners:
+        wake[where] = curves.wake_sequence(run.bench_folder("wake", where), run.vdd(where))
+
+    gains = trim_gain(run)
+    mismatch = read_mismatch(args.root)
+    results = [curves.trimmed_offset(m, d, float(np.mean(gains)))
+               for m, d in zip(mismatch["offsets"], mismatch["reversing"])]
+    codes = np.array([result[0] for result in results])
+    ok = np.array([result[1] for result in results])
+    after = np.array([result[2] for result in results])
+    computed = (mismatch["offsets"], mismatch["reversing"], after, codes, ok)
+
+    title = "ocavo-drive datasheet"
+    lines = [
+        f".. Generated by {GENERATOR} (make datasheet) from the sign-off run of commit",
+        f".. {run.commit}. Do not edit by hand.",
+        "",
+        "=" * len(title), title, "=" * len(title), "",
+    ]
+    lines += description(run)
+    lines += pins(run)
+    lines += conditions(run)
+    lines += characteristics(run)
+    lines += timing(run, wake)
+    lines += trim_section(run, gains, mismatch, computed)
+    lines += noise_section(run, args.noise)
+    lines += curves_section(run, wake, mismatch, computed, args.figures, relative)
+    lines += layout_section(run, doc_folder)
+    text = "\n".join(rewrap(lines)) + "\n"
+    with open(args.out, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    print(f"wrote {args.out} from the run of commit {run.commit} ({run.date}), verdict {run.verdict}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=ROOT, help="root of the sign-off run (default: the project)")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--noise", default=os.path.join(ROOT, NOISE_RUN), help="run folder of the noise bench")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.rst"))
+    parser.add_argument("--figures", default=os.path.join(ROOT, "doc", "datasheet"))
+    args = parser.parse_args()
+    try:
+        build(args)
+    except (SheetError, MeasureError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
