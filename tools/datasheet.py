@@ -432,7 +432,7 @@ def trim_gain(run):
 
 
 def trim_section(run, gains, mismatch, computed):
-    row27, line27 = run.row("offset_trimmed_27")
+    row27, _ = run.row("offset_trimmed_27")
     lines = heading("6. Trim")
     lines += [
         "The offset is trimmed once, at 27 C and 1.8 V, with both inputs at the input",
@@ -455,7 +455,7 @@ def trim_section(run, gains, mismatch, computed):
         ["Mean gain", f"{np.mean(gains):.4f}"],
         ["Least and greatest", f"{np.min(gains):.4f} and {np.max(gains):.4f}"],
     ])
-    offsets, reversing, after, codes, ok = computed
+    offsets, _, after, codes, ok = computed
     lines += [
         f"Table 10 gives the offset before and after trim over the {len(offsets)} static mismatch",
         f"samples of {mismatch['label']}. The offset after trim is computed from each",
@@ -518,7 +518,9 @@ def noise_section(run, noise_folder):
         "so the sampled noise is an estimate from a closed-loop .noise analysis in the",
         "track phase. The output noise at the DAC-side plates is integrated from 1 kHz to",
         "10 GHz, so it includes the track switches' kT/C but not that of the",
-        "comparator-side switches.",
+        "comparator-side switches. The run is the typical corner of the design run",
+        "``make noise``, which is not part of the sign-off. Its cell netlists are checked",
+        "to be those of the sign-off run's typical corner.",
         "",
         "Table 11 gives the estimate.",
         "",
@@ -526,7 +528,7 @@ def noise_section(run, noise_folder):
     lines += table("Table 11. Sampled noise, .noise estimate", ["Quantity", "Value"], [
         ["Noise at dacp less dacn, track phase", f"{figures['noise_uv']:.0f} uV rms"],
         ["Corner", TYPICAL],
-        ["Run", f"``make noise`` at {TYPICAL} only, {date}"],
+        ["Run", f"``signoff sim {run.config_path} noise --corner {TYPICAL}``, {date}"],
         ["Cells", f"the same netlists as the sign-off run of commit {run.commit}"],
         ["View", view],
     ])
@@ -613,7 +615,7 @@ def thd_curve(run, folder_out):
 
 
 def offset_curve(mismatch, computed, folder_out):
-    offsets, reversing, after, codes, ok = computed
+    offsets, _, after, _, ok = computed
     plot, axes = plt.subplots(figsize=(6.4, 3.4))
     index = np.arange(1, len(offsets) + 1)
     axes.plot(index, offsets, "o", markersize=3, label="before trim (static run)")
@@ -642,7 +644,7 @@ def wake_curve(run, wake, folder_out):
     sequence = wake[where]
     record = sequence["record"]
     rise = sequence["rises"][0]
-    first, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise, sequence["falls"])
+    _, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise, sequence["falls"])
     time = record["time"]
     chosen = (time >= rise - 100e-9) & (time <= rise + 1.2e-6)
 
@@ -716,6 +718,8 @@ def curves_section(run, wake, mismatch, computed, folder_out, relative):
 def layout_section(run, doc_folder):
     report_path = os.path.join(run.root, "build", "signoff", "amplifier", "report.json")
     report = sheet.read_report(report_path)
+    if sheet.run_commit(run.root, report) != run.commit:
+        raise SheetError(f"{report_path} is not of commit {run.commit}")
     checks = report["checks"]
     results = []
     for check in ("drc", "lvs", "pex"):
@@ -738,7 +742,9 @@ def layout_section(run, doc_folder):
         "",
     ]
     lines += table("Table 13. Checks of the drawn amplifier", ["Check", "Status", "Result"], results)
-    lines += figure("amplifier_layout.png", ["Figure 5. Layout of the amplifier (layout/plot.py)."])
+    picture = sheet.git_last_change(run.root, "doc/amplifier_layout.png")
+    lines += figure("amplifier_layout.png", [f"Figure 5. Layout of the amplifier, drawn by layout/plot.py from "
+                                             f"the GDS of layout/amplifier.py (picture committed in {picture})."])
     return lines
 
 
@@ -753,7 +759,6 @@ def build(args):
     relative = os.path.relpath(args.figures, doc_folder)
 
     wake = {}
-    _, wake_line = run.row_by_figure("wake.error_mv")
     for where in run.corners:
         wake[where] = curves.wake_sequence(run.bench_folder("wake", where), run.vdd(where))
 
