@@ -316,3 +316,20 @@ def test_extracted_cells_from_the_headers(tmp_path):
     assert sheet.extracted_cells(path) == []
     with pytest.raises(SheetError):
         sheet.extracted_cells(tmp_path / "gone.spice")
+
+
+# ---------------------------------------------------------------------------
+# document helpers
+# ---------------------------------------------------------------------------
+
+def test_table_with_a_blank_cell_fails():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("datasheet", pathlib.Path(__file__).parents[1] / "tools" / "datasheet.py")
+    datasheet = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(datasheet)
+    lines = datasheet.table("Table 1. Test", ["Quantity", "Value"], [["gain", "0.9436"]])
+    assert lines[3].split() == ["Quantity", "Value"]
+    assert lines[5].split() == ["gain", "0.9436"]
+    with pytest.raises(SheetError):
+        datasheet.table("Table 1. Test", ["Quantity", "Value"], [["gain", ""]])
+    assert datasheet.where_words("tt_27C_1v80 sample 5") == "sample 5, tt_27C_1v80"

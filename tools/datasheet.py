@@ -372,7 +372,7 @@ def characteristics(run):
     if not goals:
         raise SheetError("report.json has no goals")
     lines += ["Table 7 gives the project's goals on those figures, as the run judged them.", ""]
-    lines += table("Table 7. Project goals", ["Goal", "Status", "Run"],
+    lines += table("Table 7. Project goals", ["Goal", "Status", "Figure and bound"],
                    [[item["name"], item["status"], item["text"]] for item in goals])
     return lines
 
@@ -393,6 +393,10 @@ def timing(run, wake):
     period = float(np.median(periods))
     width = float(np.median(widths))
     tick = period / 20
+    enable = wake[TYPICAL]["rises"][0]
+    if not np.any(rises > enable):
+        raise SheetError("the wake record has no track phase after en rises")
+    first_track = float(rises[rises > enable][0] - enable)
 
     lines = heading("5. Timing of a sample")
     lines += [
@@ -411,6 +415,11 @@ def timing(run, wake):
         ["0 to 19", "-", "-", "-", f"{period * 1e9:.1f} ns, measured"],
     ])
     lines += [
+        "While en is low the controller parks track low and reset high. When en rises,",
+        "the outputs stay parked until the next sample boundary, so the first sample has its",
+        "full track phase. In the same record en rises 0.5 ns before a sampling instant, which",
+        f"leaves the least time, and track first rises {first_track * 1e9:.1f} ns later.",
+        "",
         "The held voltage seen by the comparator is the input times a gain below one,",
         "because each 1 pF capacitor shares its charge with the comparator-side load when",
         "track opens. The trim testbench measures this gain in both chop states on every",
