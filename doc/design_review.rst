@@ -59,7 +59,10 @@ Table 1. Findings
      - The SNDR budget ignored the offset that the trim leaves.
      - major
      - Residual budgeted at 0.4 mV; the model prints SNDR with 0.4 mV too.
-     - Pending: model bench.
+     - Covered: the model bench (model/, `make model`) prints
+       sndr_residual_db with the residual set to exactly 0.4 mV at every
+       corner, and the project goal holds it at 56 dB or more (row
+       sndr_residual).
    * - R6
      - A large lvt pair puts the feedback pole near the crossover.
      - blocker
