@@ -18,6 +18,7 @@ all: setup ctl build/extracted/amplifier_merged.spice
 
 include mk/logic.mk
 include mk/crossed.mk
+include mk/flow.mk
 
 # -----------------------------------------------------------------------------
 # Set-up

@@ -1,0 +1,11 @@
+# -----------------------------------------------------------------------------
+# post_cts.tcl  Timing repair once the clock tree is built
+# -----------------------------------------------------------------------------
+
+# ORFS has unset SDC_FILE by this stage, so the path comes as CONTROLLER_SDC.
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
