@@ -26,6 +26,7 @@ The settings that differ from the platform's defaults are listed below.
 Setting                     Value                                 Reason
 ==========================  ====================================  ==========================================================
 SYNTH_HDL_FRONTEND          slang                                 the RTL is SystemVerilog
+ADDER_MAP_FILE              empty                                 the kit's adder cells are slow at the slow corner (section 4)
 CORNERS                     slow fast                             the stock flow repairs one corner otherwise
 SLOW_LIB_FILES              sky130_fd_sc_hd__ss_100C_1v60         the kit's slow Liberty below 1.71 V and above 85 °C
 FAST_LIB_FILES              sky130_fd_sc_hd__ff_n40C_1v95         the kit's fast Liberty above 1.89 V and below −40 °C
@@ -58,23 +59,22 @@ parser with a non-zero exit and no figure (tests/test_flow_figures.py).
 3. Results
 ==========
 
-The figures below were printed by ``make flow`` on the RTL of commit 5914ea4,
-on the routed and extracted layout. A second run gave the same databases
-(equal checksums at every step) and the same figures.
+The figures below were printed by ``make flow`` on the RTL of the commit that
+brings this table (trim_search as restructured in section 4), on the routed
+and extracted layout.
 
 =================  ==============  ==============  ===========
 Figure             slow            fast            Printed
 =================  ==============  ==============  ===========
-setup slack        −1.0306 ns      2.8571 ns       −1.0306 ns
-hold slack         0.3584 ns       0.1501 ns       0.1501 ns
+setup slack        0.3722 ns       2.8947 ns       0.3722 ns
+hold slack         0.3602 ns       0.1500 ns       0.1500 ns
 DRC, antenna       0, 0                            0
 =================  ==============  ==============  ===========
 
-The row flow_setup_slack is missed, and flow_hold_slack and flow_violations
-are met. The run took 277 s of user and 10 s of system CPU time (290 s
-elapsed, ``/usr/bin/time`` around flow/run.sh), within the 8 CPU-minutes
-allowed. Global routing with its timing repair took 101 s and detailed
-routing 122 s of that.
+The rows flow_setup_slack, flow_hold_slack and flow_violations are met, as
+``signoff sim signoff/ocavo_drive.toml flow`` printed on the same results.
+The run took 292 s of user and 13 s of system CPU time (304 s elapsed,
+``/usr/bin/time`` around flow/run.sh), within the 8 CPU-minutes allowed.
 
 The routed controller is summarized in the next table, from the final report
 (report_cell_usage and report_design_area).
@@ -82,23 +82,24 @@ The routed controller is summarized in the next table, from the final report
 ==============================  =======  ===========
 Cells                           Count    Area (um2)
 ==============================  =======  ===========
-sequential                      111      2,786
-combinational                   596      4,619
-inverters                       65       249
-timing repair buffers           222      1,420
-clock buffers and inverters     16       288
-tap cells                       265      332
+sequential                      136      3,411
+combinational                   630      3,913
+inverters                       19       71
+timing repair buffers           80       639
+clock buffers and inverters     32       624
+tap cells                       275      344
 ==============================  =======  ===========
 
-The die is 145 by 145 um (21,016 um2). The standard cells other than fill
-take 9,694 um2, a utilization of 49 %. Synthesis gave 806 cells of 7,154 um2.
+The die is 148.9 by 148.9 um (22,173 um2). The standard cells other than fill
+take 9,002 um2, a utilization of 43 %. Synthesis gave 833 cells of 7,553 um2.
 
 4. Timing closure
 =================
 
-Every setup miss is in trim_search at the slow corner, where a flip-flop's
-clock-to-output delay alone is 0.96 ns. The next table lists the worst
-endpoints from the slow-corner run.
+With the previous trim_search, every setup miss was in trim_search at the
+slow corner, where a flip-flop's clock-to-output delay alone is 0.96 ns. The
+next table lists the worst endpoints of that run (RTL of commit 5914ea4,
+setup slack −1.0306 ns).
 
 ==========================  ========  =====================================================
 Endpoint                    Slack     Path
@@ -109,26 +110,83 @@ live_ok                     −0.47 ns  16-bit difference sum − sign_sum, comp
 half[0]                     −0.02 ns  as trim
 ==========================  ========  =====================================================
 
-The same database timed with the kit's ss_n40C_1v76 Liberty, which lies
-above the macro's 1.71 V minimum and so is no sign-off corner, still gives
-−0.04 ns. At tt_025C_1v80 the worst setup slack is 1.79 ns. The paths are
-about 5.5 ns of logic each, 1.1 ns longer than the period allows at the slow
-corner, and gate sizing does not recover that.
+A sample lasts at least two clocks, because valid must fall between two
+rising edges, and every step waits two settling samples. The last sample of
+a step is added on one clock and judged on the next, as before, and the
+ports keep their timing exactly. The changes are listed in the next table.
+
+========================  ===========================================  =================================================
+Path                      Previous                                     Now
+========================  ===========================================  =================================================
+accumulation              16-bit add, enable multiplexer after it      low byte, pending carry and high byte, each add
+                                                                       8 bits as two nibbles with the upper one
+                                                                       precomputed for either carry, written every clock
+                                                                       with the term and the old sum gated before it
+sign of the sum           resolved 16-bit sum                          read from the split form without adding the carry
+trim and half             arithmetic on the sign and the kept bits     both candidates registered on every clock from the
+                                                                       step's state, the sign of the sum selects one
+live check                16-bit difference and range compare at the   second accumulator of the bit-8 sum less the sign
+                          bit-8 decision                               step, range read from its split form and
+                                                                       registered on every clock
+========================  ===========================================  =================================================
+
+The next table lists the worst endpoints at the slow corner after the
+change, from the run of section 3. The flow's repair brings many endpoints
+to about the same slack.
+
+==========================  ========  =====================================================
+Endpoint                    Slack     Path
+==========================  ========  =====================================================
+half[1], trim[1:3]          0.37 ns   split sum, sign, selection of the registered candidate
+sum_low[7], sum_carry       0.37 ns   gated low-byte add
+move_high[7]                0.38 ns   high-byte add of the move
+live_ok                     1.76 ns   range of the move
+==========================  ========  =====================================================
+
+lockstep_tb (tests/logic/README.md, section 6) compares every output of the
+controller with the previous design on every clock over 6,000,000 clocks,
+and ``make logic-bench``, ``make logic-reset`` and ``make cosim-smoke`` pass
+on the new RTL. The planted fault tests/faults/prbs_wrong_tap.patch still
+applies to rtl/prbs.sv and gives 18 failures in the logic bench.
 
 5. Failures met
 ===============
 
-Setup at the slow corner (open). The stock flow left −1.05 ns after its
+Setup at the slow corner (closed). The stock flow left −1.05 ns after its
 floorplan repair and −1.03 ns after routing. Three flow changes were tried,
-each through floorplan or the tree, and none helped. Abc targets of 5 ns and 2.5 ns
-gave the same netlist as the flow's default, which reads the SDC's 5.0 as
-picoseconds, because the flow's abc speed script does not use the target, so
-no target is set. Synthesis without the platform's adder map gave −1.45 ns.
-Wrapped and swapped arithmetic operators (SWAP_ARITH_OPERATORS with the
-hierarchical flow) gave −3.27 ns after the tree. The fix lies in
-trim_search. The accumulation can be split over two clocks, and the decision
-can be taken in two steps from registered sign flags, with the trial codes
-formed directly in sign and magnitude, because every sample lasts 20 clocks.
-This changes the controller and needs its bench, its reset test and the
-cosimulated benches again, so it is not made here.
+each through floorplan or the tree, and none helped. Abc targets of 5 ns and
+2.5 ns gave the same netlist as the flow's default, which reads the SDC's 5.0
+as picoseconds, because the flow's abc speed script does not use the target,
+so no target is set. Synthesis without the platform's adder map gave
+−1.45 ns. Wrapped and swapped arithmetic operators (SWAP_ARITH_OPERATORS with
+the hierarchical flow) gave −3.27 ns after the tree. The fix lay in
+trim_search, as section 4 describes, together with the adder map below.
 
+Adders built from the kit's adder cells. With the platform's adder map,
+yosys's extract_fa replaces the adders' gates with sky130_fd_sc_hd__fa and ha
+cells, which abc cannot restructure, and most adders become ripple chains.
+At ss_100C_1v60 a full adder's carry takes 0.74 to 0.80 ns. A flop-to-flop
+8-bit add synthesized alone with the flow's commands and timed unsized at the
+slow corner arrived 7.37 ns after the clock with the map and 2.47 ns without
+it. An intermediate version of the restructured trim_search still missed by
+3.68 ns after the floorplan repair with the map, so ADDER_MAP_FILE is left
+empty and abc builds the adders from gates.
+
+Live check too slow in the first cut. The first cut kept the two sums and
+subtracted them in registered bytes after the bit-8 decision. The byte
+subtraction became a ripple of half adders and OR gates under the adder map
+and missed by 3.59 ns at the floorplan. The move is now accumulated beside the sum, the
+sign step's terms negated by inverting the code, so only range compares are
+left.
+
+Move counted from the wrong sample. The first move accumulator took the
+clear condition of the sum (count up to 2) as its own start, so it left out
+the first counted sample of each step. lockstep_tb found trim_ok differing
+at clock 170736. The move now counts from the third sample of the step, as
+the sum does.
+
+Plain 8-bit adds left the setup close to zero. Two runs with plain 8-bit adds
+and slightly different RTL gave −0.19 and −0.18 ns of setup slack at the slow
+corner, one of them also −0.21 ns of hold slack on the release of rst_n, and
+a third gave 0.13 ns. The nibble carry select in every byte add gave 0.50 ns
+at the floorplan and the 0.37 ns of section 3 after routing.

@@ -17,6 +17,11 @@ export VERILOG_FILES      = $(OCAVO_ROOT)/rtl/prbs.sv \
                             $(OCAVO_ROOT)/rtl/trim_search.sv \
                             $(OCAVO_ROOT)/rtl/controller.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The platform's adder map turns every adder into a chain of the kit's full
+# and half adder cells, whose carry takes about 0.75 ns a bit at the slow
+# corner. Without it, abc builds the adders from plain gates.
+export ADDER_MAP_FILE     =
 export SDC_FILE           = $(OCAVO_ROOT)/flow/controller.sdc
 
 # -----------------------------------------------------------------------------

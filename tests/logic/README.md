@@ -37,12 +37,13 @@ rtl/ocavo_ctl.v wraps the controller for ngspice d_cosim with one 21-bit input v
 
 The make targets in mk/logic.mk are listed in Table 3.
 
-| Target      | Action                                                                      | Pass line           |
-|-------------|-----------------------------------------------------------------------------|---------------------|
-| ctl         | builds build/ctl/ocavo_ctl.so with vlnggen                                  |                     |
-| cosim-smoke | runs tests/logic/cosim_smoke.sp on the library and checks the sample phases | failures = 0        |
-| logic-bench | lints the RTL, builds controller_tb with Verilator and runs it              | BENCH PASS          |
-| logic-reset | runs reset_tb under Icarus and counts outputs that are x or z after reset   | unknown_outputs = 0 |
+| Target         | Action                                                                      | Pass line           |
+|----------------|-----------------------------------------------------------------------------|---------------------|
+| ctl            | builds build/ctl/ocavo_ctl.so with vlnggen                                  |                     |
+| cosim-smoke    | runs tests/logic/cosim_smoke.sp on the library and checks the sample phases | failures = 0        |
+| logic-bench    | lints the RTL, builds controller_tb with Verilator and runs it              | BENCH PASS          |
+| logic-reset    | runs reset_tb under Icarus and counts outputs that are x or z after reset   | unknown_outputs = 0 |
+| logic-lockstep | builds lockstep_tb with Verilator and runs it, also from `make test`        | LOCKSTEP PASS       |
 
 ## 5. Testbench
 
@@ -71,3 +72,39 @@ Table 4 lists the cases. Every failure prints one line starting with FAIL, and t
 | restart while busy    | trim_start and trim_load during a trim change neither result nor length                     |
 | code register         | rst_n clears, trim_load restores, en toggling holds the code                                |
 | noise                 | 300 dice with 175 uV rms, at least 90% trimmed, every trimmed die within ±0.8 mV            |
+
+## 6. Lockstep test
+
+trim_search keeps each sum as a low byte, a pending carry and a high byte, and takes every decision from registered candidates, so that the controller meets 200 MHz at the slow corner. lockstep_tb checks that this changed nothing at the ports. It runs the controller beside controller_reference, which mk/logic.mk makes in build/logic by renaming rtl/controller.sv and its trim_search instance, so that it contains trim_search_reference, the previous trim search kept in tests/logic. Both get the same inputs, and all fifteen output bits are compared at every falling clock edge. The first 20 differences are printed as FAIL lines, and any difference ends the run with a non-zero exit.
+
+The stimulus comes from a fixed-seed xorshift generator over 6,000,000 clocks. trim_start and trim_load come at random times, while busy too. en drops for 1 to 300 clocks, some drops being aimed at the clocks around the last sample of a step, and rst_n is asserted a few times. Each trim draws one of the code modes in Table 5 and one of the valid modes in Table 6, and either can change at random times.
+
+| Code mode | Codes                                                                       |
+|-----------|-----------------------------------------------------------------------------|
+| uniform   | 0 to 1023                                                                   |
+| middle    | 510 to 513, so that sums of exactly zero are common                         |
+| extreme   | all 0 or all 1023 with one in eight flipped, which reaches the full ±16368  |
+| die       | a die of random offset, step and noise that follows the reference's trim and half |
+
+| Valid mode | Timing                                   |
+|------------|------------------------------------------|
+| sample     | high for one clock in every 20           |
+| random     | high for 1 to 3 clocks, low for 1 to 24  |
+| fastest    | a rising edge every second clock         |
+| held       | high and low for 1 to 30 clocks each     |
+
+The run must also reach the counts in Table 7, read from the reference, or it fails. Every sum is even, so the live move never equals 63 or 97, and live_edges counts moves of 62, 64, 96 and 98. The last column gives the counts of the committed run.
+
+| Count           | Event                                                  | Minimum | Run  |
+|-----------------|--------------------------------------------------------|---------|------|
+| resets          | rst_n asserted                                         | 5       | 43   |
+| whole_trims     | trims that reached the high verify decision            | 1000    | 2756 |
+| passed_trims    | trim_ok rising                                         | 50      | 189  |
+| aborts          | trims aborted by en falling                            | 200     | 2452 |
+| decision_aborts | aborts while a decision was pending                    | 10      | 264  |
+| zero_sums       | decisions on a sum of exactly zero                     | 100     | 593  |
+| full_sums       | decisions on a sum of ±16368                           | 100     | 502  |
+| live_edges      | live moves at the edges of 64 to 96                    | 20      | 306  |
+| low_clamps      | low verify codes clamped at −15                        | 10      | 516  |
+| high_clamps     | high verify codes clamped at +15                       | 10      | 441  |
+| saturations     | trims that ended saturated                             | 10      | 437  |
