@@ -227,3 +227,13 @@ The first settling fit held the second pole at the AC run's ratio to the
 unity-gain frequency and started from the AC crossover. It settled with a
 1.4 ns time constant against the transistors' 3.3 ns. The fit now starts
 from the step's own decay and takes only p2 from the AC run.
+
+With the tail-mirror fault planted, the whole sign-off of 7590d20 got no
+value from the model bench at ss, 85 °C and at ff, 85 °C. The starting slew
+was read between 30% and 70% of each step within 40 ns, and the starved
+amplifier's plates had not reached 70% by then, so the bench stopped and
+the fault's sndr_model entry read as an error rather than a failure. The
+crossings are now looked for over the whole 1 µs settling part. With the
+fault, `signoff sim` then read sndr_db at 10.2 dB at ss, 85 °C and 4.2 dB at
+ff, 85 °C (slew 28 and 14 V/µs). Healthy amplifiers cross within 40 ns, so
+their fits start from the same slope as before.

@@ -221,15 +221,17 @@ def transistor_steps(record, vdd):
 def initial_slew(record, steps):
     """Plate slope between 30% and 70% of each step, the larger of the two
     edges, V/s."""
+    # A starved amplifier may take far longer than the 40 ns track phase, so
+    # the crossings are looked for over the whole settling part.
     steepest = 0.0
     for step in steps:
         span = step["final"] - step["start"]
-        times = step["edge"] + np.arange(0, 40e-9, 0.1e-9)
+        times = step["edge"] + np.arange(0, FINAL_DELAY, 0.1e-9)
         share = (np.array([measure.value_at(record, "out", t) for t in times]) - step["start"]) / span
         low = np.nonzero(share >= 0.3)[0]
         high = np.nonzero(share >= 0.7)[0]
         if len(low) == 0 or len(high) == 0 or high[0] <= low[0]:
-            raise MeasureError("the plates do not cross 30% and 70% of the step within 40 ns")
+            raise MeasureError("the plates do not cross 30% and 70% of the step")
         steepest = max(steepest, 0.4 * abs(span) / (times[high[0]] - times[low[0]]))
     return steepest
 

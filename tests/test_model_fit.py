@@ -191,3 +191,20 @@ def test_bench_outside_signoff_fails(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         model_bench.main([])
     assert stop.value.code != 0
+
+
+def test_initial_slew_of_a_step_slower_than_the_track_phase():
+    # 10 V/us moves 1.6 V in 160 ns, four times the track phase
+    record = step_record(10e6, 45e6, 300e6, 0.0, 0.0)
+    _, steps = model_fit.transistor_steps(record, VDD)
+    assert model_fit.initial_slew(record, steps) == pytest.approx(10e6, rel=0.05)
+
+
+def test_initial_slew_needs_the_plates_to_move():
+    record = step_record(120e6, 45e6, 300e6, 0.0, 0.0)
+    record["out"] = np.full_like(record["out"], -0.8)
+    _, steps = model_fit.transistor_steps(record, VDD)
+    for step in steps:
+        step["final"] = step["start"] + 1.6
+    with pytest.raises(model_fit.MeasureError):
+        model_fit.initial_slew(record, steps)
