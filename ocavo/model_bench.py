@@ -18,7 +18,9 @@ from ocavo.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ("step", "loop", "noise", "static")
 TONE_CYCLES = 819
-SIMULATOR_JOBS = 2
+# The sign-off runs the corners side by side, one core each, so the decks of
+# one corner run one after another.
+SIMULATOR_JOBS = 1
 MODEL_FIGURES = ("model_error_cross_mv", "model_error_straight_mv", "trim_code", "trim_ok", "residual_mv")
 
 
