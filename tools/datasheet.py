@@ -309,7 +309,15 @@ def conditions(run):
     return lines
 
 
-def characteristic_rows(run, rows):
+# benches whose figures come from something other than the macro's netlists
+COMMAND_VIEWS = {
+    "model": "model, fitted to the run's transistors",
+    "logic": "RTL",
+    "flow": "routed controller",
+}
+
+
+def characteristic_rows(run, rows, extracted):
     body = []
     for row, line in rows:
         values = run.values.get(row.name, [])
@@ -322,9 +330,11 @@ def characteristic_rows(run, rows):
             if line.least is None or line.greatest is None:
                 raise SheetError(f"row {row.name} has a worst figure but no range")
             spread = f"{number(line.least)} to {number(line.greatest)}"
-            view = sheet.view_of(values) if values else "none"
             if not values:
                 raise SheetError(f"row {row.name} has a worst figure but no values")
+            view = COMMAND_VIEWS.get(row.figure.split(".")[0]) or sheet.view_of(values)
+            if view == "schematic" and extracted:
+                view = f"schematic label, {' and '.join(extracted)} extracted"
         body.append([row.about, line.limit or "reported", worst, line.unit or "-", where, spread,
                      line.status, view])
     return body
@@ -351,23 +361,26 @@ def characteristics(run):
         "that gave it. A row whose bench is not built yet is listed as not measured, with",
         "its status.",
         "",
-        "The View column gives the netlist label of each row's values in the run's",
-        f"values.csv. In the run folders the {' and '.join(extracted)} netlist is the one",
-        f"extracted from the drawn layout by the project, and {schematic} are simulated",
-        "from their SPICE netlists, as the run notes. The run labels these figures",
-        "schematic.",
+        "The View column gives what each row's values come from. In the run folders",
+        f"the {' and '.join(extracted)} netlist is the one extracted from the drawn layout",
+        f"by the project, and {schematic} are simulated from their SPICE netlists, as the",
+        "run notes. The run labels these figures schematic, and the column gives that",
+        "label with the extracted cells beside it. The model's rows come from the",
+        "real-number model fitted, at each corner, to transistor runs of the same",
+        "netlists, the logic rows from the controller's RTL and the flow rows from the",
+        "routed controller.",
         "",
     ]
     lines += heading("4.1 Specification", "-")
     lines += ["Table 4 lists the rows of the specification, which every release must meet.", ""]
-    lines += table("Table 4. Rows of the specification", header, characteristic_rows(run, specification))
+    lines += table("Table 4. Rows of the specification", header, characteristic_rows(run, specification, extracted))
     lines += heading("4.2 Reported and stretch rows", "-")
     lines += ["Table 5 lists the rows that the specification reports or sets as a stretch. They",
               "gate nothing.", ""]
-    lines += table("Table 5. Reported and stretch rows", header, characteristic_rows(run, stretch))
+    lines += table("Table 5. Reported and stretch rows", header, characteristic_rows(run, stretch, extracted))
     lines += heading("4.3 Project rows and goals", "-")
     lines += ["Table 6 lists the rows that the project adds beside the specification.", ""]
-    lines += table("Table 6. Project rows", header, characteristic_rows(run, project))
+    lines += table("Table 6. Project rows", header, characteristic_rows(run, project, extracted))
     goals = run.report["checks"].get("goals", {}).get("items", [])
     if not goals:
         raise SheetError("report.json has no goals")
@@ -754,6 +767,19 @@ def layout_section(run, doc_folder):
     picture = sheet.git_last_change(run.root, "doc/amplifier_layout.png")
     lines += figure("amplifier_layout.png", [f"Figure 5. Layout of the amplifier, drawn by layout/plot.py from "
                                              f"the GDS of layout/amplifier.py (picture committed in {picture})."])
+    if not os.path.isfile(os.path.join(run.root, "doc", "controller_layout.png")):
+        raise SheetError("doc/controller_layout.png is missing")
+    routed = sheet.git_last_change(run.root, "doc/controller_layout.png")
+    lines += [
+        "",
+        "The controller is synthesised and routed on sky130hd by the stock OpenROAD flow",
+        "(``make flow``, doc/notes_flow.rst), and its slack and violation rows are those of",
+        "Table 4. It is a separate digital block beside the macro.",
+        "",
+    ]
+    lines += figure("controller_layout.png", [f"Figure 6. Routed controller, routing layers only, drawn by "
+                                              f"flow/picture.py from the flow's final GDS (picture committed in "
+                                              f"{routed})."])
     return lines
 
 

@@ -29,45 +29,58 @@ through d_cosim and Verilator.
 
 Table 1 lists the specification's rows as the whole sign-off run,
 `signoff run` on each configuration in signoff/ through `make check` in a
-fresh clone, read them on commit cdb4cd1. The amplifier is drawn
+fresh clone, read them on commit ee4caf4. The amplifier is drawn
 (layout/amplifier.py, doc/notes_layout.rst) and every bench simulates its
 extraction (capacitance only, fingers merged back into their devices), so
 every amplifier figure comes from the extracted layout. The other blocks are
-schematics with junction areas and estimated wire loads, and the model is not
-built yet. The corners are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and
-1.71 V, and ff at 85 °C and 1.89 V, and the offset rows take 10 fixed-seed
-mismatch samples at tt. Rows that are not met, or not built, stand in
-`signoff/pending` with their reasons.
+schematics with junction areas, and sign-off labels these figures
+"schematic" because not every block is drawn. The model rows come from the
+real-number model (model/, doc/notes_model.rst) fitted at each corner to
+transistor runs of the same netlists, the logic rows from the controller's
+RTL, and the flow rows from the routed controller (doc/notes_flow.rst). The
+corners are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff
+at 85 °C and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples
+at tt. `signoff run signoff/ocavo_drive.toml` ended in SIGNOFF PASS, as did
+signoff/amplifier.toml and signoff/crossed.toml. doc/datasheet.rst gives the
+same run as a datasheet.
 
-Table 1. Results (extracted amplifier, whole sign-off run of cdb4cd1)
+Table 1. Results (whole sign-off run of ee4caf4)
 
-| Row | Limit | tt | Worst | Status |
-|-----|-------|----|-------|--------|
-| function_typical, demodulated sample error | ≤ 0.8 mV | 0.090 mV | | met |
-| function, every corner | ≤ 0.8 mV | 0.090 mV | 0.169 mV (ss, -40 °C) | met |
-| active_current | ≤ 2.4 mA | 1.94 mA | | met |
-| settle_40ns | ≤ 0.8 mV | 0.053 mV | 0.521 mV (ss, -40 °C) | met |
-| settle_35ns (stretch) | ≤ 0.8 mV | 0.014 mV | 2.24 mV (ss, -40 °C) | printed only, missed |
-| thd | ≤ -62 dBc | | -77.3 dBc (ss, -40 °C) | met |
-| wake | ≤ 0.8 mV | | 0.018 mV (ff, 85 °C) | met |
-| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C) | met |
-| startup | ≤ 0.8 mV | | 0.015 mV (ss, 85 °C) | met |
-| pm_differential | ≥ 60° | | 65.8° (ff, 85 °C) | met |
-| pm_common_mode | ≥ 45° | 59.7° | 59.7° (tt) | met |
-| offset_trimmed_27 | ≤ 0.8 mV | | 0.389 mV (sample 5) | met |
-| offset_trimmed_m40 | ≤ 0.8 mV | | 0.405 mV (sample 5) | met |
-| offset_trimmed_85 | ≤ 0.8 mV | | 0.412 mV (sample 10) | met |
-| offset_untrimmed (sigma, reported) | | 1.62 mV sigma | | printed, project goal ≤ 2.25 mV met |
-| offset_chop_reversing, d (project) | ≤ 0.3 mV | | 0.195 mV (sample 5) | goal met |
-| gain_chopped (project) | ≤ 1000 ppm | | 308 ppm (sample 3) | goal met |
-| trim_step_drift (project) | ≤ 3% | 2.40% | | goal met |
-| startup_track (project) | ≤ 0.8 mV | | 0.0014 mV (ss, -40 °C) | met |
-| sndr_model, model_agreement | | | | model not built |
-| logic_bench, logic_reset | 0 | 0, 0 | | met |
-| crossings (signoff/crossed.toml) | ≥ 60°, ≥ 45°, ≤ 0.8 mV | | 60.7°, 54.4°, 0.151 mV | met |
-| amplifier_current (signoff/amplifier.toml) | 1.0 to 2.6 mA | 1.65 mA | 1.26 and 2.18 mA | met, DRC and LVS clean |
-| planted faults | caught | | | tail mirror (104.7 to 528.2 mV), PRBS tap (18 failures), start-up node (723 mV at ss, -40 °C), missing input-pair contact (LVS) |
-| flow rows | | | | flow not run yet |
+| Row | Limit | tt | Worst | View | Status |
+|-----|-------|----|-------|------|--------|
+| function_typical, demodulated sample error | ≤ 0.8 mV | 0.090 mV | | extracted amplifier | met |
+| function, every corner | ≤ 0.8 mV | 0.090 mV | 0.169 mV (ss, -40 °C) | extracted amplifier | met |
+| active_current | ≤ 2.4 mA | 1.94 mA | | extracted amplifier | met |
+| settle_40ns | ≤ 0.8 mV | 0.053 mV | 0.521 mV (ss, -40 °C) | extracted amplifier | met |
+| settle_35ns (stretch) | ≤ 0.8 mV | 0.014 mV | 2.24 mV (ss, -40 °C) | extracted amplifier | printed only, missed |
+| thd | ≤ -62 dBc | -79.5 dBc | -77.3 dBc (ss, -40 °C) | extracted amplifier | met |
+| wake | ≤ 0.8 mV | 0.012 mV | 0.018 mV (ff, 85 °C) | extracted amplifier | met |
+| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C) | extracted amplifier | met |
+| startup | ≤ 0.8 mV | | 0.015 mV (ss, 85 °C) | extracted amplifier | met |
+| pm_differential | ≥ 60° | | 65.8° (ff, 85 °C) | extracted amplifier | met |
+| pm_common_mode | ≥ 45° | 59.7° | 59.7° (tt) | extracted amplifier | met |
+| offset_trimmed_27 | ≤ 0.8 mV | | 0.389 mV (sample 5) | extracted amplifier | met |
+| offset_trimmed_m40 | ≤ 0.8 mV | | 0.405 mV (sample 5) | extracted amplifier | met |
+| offset_trimmed_85 | ≤ 0.8 mV | | 0.412 mV (sample 10) | extracted amplifier | met |
+| offset_untrimmed (sigma, reported) | | 1.62 mV sigma | | extracted amplifier | printed, project goal ≤ 2.25 mV met |
+| sndr_model | ≥ 56 dB | 58.7 dB | 58.2 dB (ff, 85 °C) | model | met |
+| model_agreement | ≤ 0.3 mV | 0.058 mV | 0.094 mV (ff, 85 °C) | model against extracted amplifier | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | RTL around the model | met |
+| flow_setup_slack | ≥ 0 ns | | 0.372 ns (ss_100C_1v60) | routed controller | met |
+| flow_hold_slack | ≥ 0 ns | | 0.150 ns (ff_n40C_1v95) | routed controller | met |
+| flow_violations | 0 | | 0 | routed controller | met |
+| offset_chop_reversing, d (project) | ≤ 0.3 mV | | 0.195 mV (sample 5) | extracted amplifier | goal met |
+| gain_chopped (project) | ≤ 1000 ppm | | 308 ppm (sample 3) | extracted amplifier | goal met |
+| trim_step_drift (project) | ≤ 3% | 2.40% | | extracted amplifier | goal met |
+| sndr_residual, 0.4 mV residual offset (project) | ≥ 56 dB | 57.0 dB | 56.7 dB (ff, 85 °C) | model | goal met |
+| startup_track (project) | ≤ 0.8 mV | | 0.0014 mV (ss, -40 °C) | extracted amplifier | met |
+| crossings (signoff/crossed.toml) | ≥ 60°, ≥ 45°, ≤ 0.8 mV | | 60.7°, 54.4°, 0.151 mV | extracted amplifier | met |
+| amplifier_current (signoff/amplifier.toml) | 1.0 to 2.6 mA | 1.65 mA | 1.26 and 2.18 mA | extracted amplifier | met, DRC and LVS clean |
+| planted faults | caught | | | | tail mirror on settle_40ns (104.7 to 528.2 mV) and on sndr_model (4.2 to 28.3 dB), PRBS tap (18 failures), start-up node (723 mV at ss, -40 °C), missing input-pair contact (LVS) |
+
+The flow's slow and fast corners are the kit's sky130_fd_sc_hd Liberty at
+ss, 100 °C, 1.60 V and ff, -40 °C, 1.95 V, with a 5% derate, and lie outside
+the macro's own corners on both sides.
 
 ## 3. Ports
 
@@ -120,16 +133,22 @@ Table 3. Design runs
 | `make noise` | closed-loop .noise estimate at the DAC plates at every corner | doc/design_notes.rst, 3.17 |
 | `make layout` | draws the amplifier to build/layout/amplifier.gds and extracts it (part of `make all`) | doc/notes_layout.rst |
 | `make crossed` | each block's shortest bench at crossed corners (tests/crossed/crossed.toml) | doc/crossed_corners.rst |
+| `make model` | the model bench at tt (MODEL_CORNER for another corner), which writes model/tt.params for the controller's bench | doc/notes_model.rst, model/tt.params, generated |
+| `make flow` | the controller through the stock OpenROAD flow, then its slack and violation figures (also run by the sign-off's flow bench) | doc/notes_flow.rst |
+| `make flow-picture` | the routed controller's picture from the flow's GDS | doc/controller_layout.png |
+| `make datasheet` | the datasheet and its curves from the last whole `signoff run` (RUN_ROOT names another tree that ran it), with a .noise run at tt if none is found | doc/datasheet.rst, doc/datasheet/, generated |
 | `make gmid` | gm/ID tables that sized the devices, in build/gmid | |
 
 ## 5. Tools
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the
-sky130A kit under `$PDK_ROOT`, Python 3 (packages in requirements.txt, which
-the make targets install) and the sign-off command `signoff`. Sign-off is
-`signoff run` on each configuration in signoff/. Only a run whose last line
-reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
-item stands in signoff/pending, which lists what is not met or not built yet,
+sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
+its sky130hd platform (for the controller's flow), Python 3 (packages in
+requirements.txt, which the make targets install) and the sign-off command
+`signoff`. KLayout draws the controller's picture. Sign-off is `signoff run`
+on each configuration in signoff/. Only a run whose last line reads
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
+stands in signoff/pending, which lists what is not met or not built yet,
 with its reason.
 
 ## 6. Sources
@@ -141,12 +160,15 @@ Table 4 lists the sources.
 | cells/ | one SPICE subcircuit a block: bias, chopper, amplifier, cmfb, sampler, and the top cell ocavo_drive |
 | rtl/ | controller: prbs, sequencer, trim_search, controller, and the d_cosim wrapper ocavo_ctl.v |
 | benches/ | ngspice decks of the sign-off benches, and harness.spice (clock, controller and SAR stand-in) |
-| ocavo/ | measurements of the bench records (measure.py) and the figures printed after each run (post.py) |
+| model/ | the real-number model of the macro (ocavo_drive_model.sv), its bench with the controller (model_tb.sv), the model bench's own transistor decks and the tt parameters |
+| flow/ | the controller's OpenROAD flow: configuration, SDC, post-tree repair, slack script, driver and picture script |
+| ocavo/ | measurements of the bench records (measure.py), the figures printed after each run (post.py), the model's fits, bench and SNDR (model_fit.py, model_bench.py, sndr.py), the flow's figures (flow_figures.py) and the datasheet's readers (sheet.py, curves.py) |
 | layout/ | the amplifier's layout script (amplifier.py) and its picture (plot.py) |
 | signoff/ | sign-off configurations of the macro and of the drawn amplifier, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurements, the controller's benches (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed) |
-| tools/ | gm/ID tables (gmid.py), single-die runs (die.py) and the mismatch record (mismatch.py) |
-| doc/ | design notes, design review, block notes, layout notes, crossed corners, mismatch record |
+| mk/ | make rules of the controller, the model, the flow, the crossed corners and the datasheet |
+| tests/ | tests of the measurements, the controller's benches and lockstep test (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed), planted faults (tests/faults), test inputs (tests/cases) |
+| tools/ | gm/ID tables (gmid.py), single-die runs (die.py), the mismatch record (mismatch.py), finger merging of the extraction (merge_fingers.py) and the datasheet (datasheet.py) |
+| doc/ | datasheet, design notes, design review, block notes, layout, model and flow notes, crossed corners, mismatch record, pictures |
 
 ## 7. Benches
 
@@ -164,36 +186,49 @@ once failed to converge in the startup bench. The other benches keep a 1 ns
 maximum step.
 
 Table 5 lists the benches with the time of one run in the whole sign-off of
-commit cdb4cd1 (`.ci/run` in a fresh clone on an idle 8-core machine), taken
-from each run folder as the time between its deck and its log, with eight
-runs sharing the eight cores, the number of runs, counting each planted
-fault's reruns, and the core-minutes they add up to. The benches with no row
-(headroom, static, noise, trimabort) are design runs that `make check` does
-not run.
+commit ee4caf4 (`.ci/run` in a fresh clone with an empty HOME on an idle
+8-core machine), taken from each run folder as the time between its deck (or
+command) and its last log, with the runs sharing the eight cores, the number
+of runs, counting each planted fault's reruns, and the minutes they add up
+to. The benches with no row (headroom, static, noise, trimabort) are design
+runs that `make check` does not run.
 
 Table 5. Benches
 
-| Bench | Purpose | Time a run | Runs | Core-minutes |
-|-------|---------|-----------|------|--------------|
-| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 9.5 min | 10 | 94.5 |
-| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 9.4 min | 4 | 37.4 |
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 2.3 min | 4 | 9.2 |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 14 s | 4 + 4 (tail-mirror fault) | 1.4 |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 3.1 min | 4 | 12.4 |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 3.8 min | 4 | 15.3 |
-| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 19 s, 1.6 min with the fault | 4 + 4 (start-up fault) | 7.5 |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 13 s | 4 + 2 (signoff/crossed.toml) | 1.2 |
-| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 15 s | 1 | 0.3 |
-| logic | the controller's self-checking bench and Icarus reset test | 31 s | 1 + 1 (PRBS fault) | 1.0 |
+| Bench | Purpose | Time a run | Runs | Minutes |
+|-------|---------|-----------|------|---------|
+| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 4.9 min | 10 | 48.9 |
+| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 4.7 min | 4 | 18.6 |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 2.0 min | 4 | 8.2 |
+| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 1.8 min | 4 | 7.3 |
+| flow | the controller through the stock OpenROAD flow on one thread, timed at the slow and fast Liberty corners | 6.1 min | 1 | 6.1 |
+| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 13 s, 85 s with the fault | 4 + 4 (start-up fault) | 6.5 |
+| model | the model bench's own step, loop, .noise and static runs, the fit, the controller's trim on the model and two 8192-sample tone records | 48 s, 39 s with the fault | 4 + 4 (tail-mirror fault) | 5.8 |
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 78 s | 4 | 5.2 |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 7 s | 4 + 4 (tail-mirror fault) | 0.9 |
+| logic | the controller's self-checking bench around the model and the Icarus reset test | 18 s, 47 s with the fault | 1 + 1 (PRBS fault) | 1.1 |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 7 s | 4 + 2 (signoff/crossed.toml) | 0.7 |
+| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 14 s | 1 | 0.2 |
 | amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
-| total | | | | 179 by run folder, 181 by `time` |
+| total | | | | 109 by run folder |
 
-The whole `.ci/run` of cdb4cd1 took 31 minutes and 181 core-minutes (the
-user time of every process it started). The run of df2c3e6, whose benches are
-the same, took 28 minutes and 159 core-minutes, within the 30 minutes that
-the project allows but over its 150 core-minutes, so the sign-off time stands
-in signoff/pending. On a 2-core machine it would take about 85 to 95 minutes,
-within CI's 120.
+The whole `.ci/run` of ee4caf4 took 23 minutes and 112 core-minutes (the
+user and system time of every process it started), within the project's 30
+minutes on 8 cores and 150 core-minutes. On a 2-core machine it would take
+about an hour, within CI's 120 minutes. The figures of earlier commits in
+this file's history came from a machine that ran the same benches about
+twice as slowly (the trim bench took 9.5 minutes a run there), so a slower
+machine can take up to twice these times.
+
+The time steps are set by the truncation error, with ngspice's TRTOL cut to 1
+because the decks hold XSPICE devices. Trial runs of the first 2.2 µs of the
+trim deck of mismatch sample 1 at tt (commit 5914ea4) weighed the looser
+settings against a run at RELTOL 1e-4. The defaults moved the held samples
+by at most 0.6 µV. XTRTOL of 7 halved the time and moved them by up to
+32 µV, and CHGTOL of 1e-13 cut the time by 27% over the whole trim run but
+moved its chopped gain error from 382 to 353 ppm. RELTOL of 2e-3 moved the
+samples by 7 µV. A larger maximum step (2.4 or 4.9 ns) saved 11 to 15% and
+moved them by 2 to 3.5 µV. The defaults were kept.
 
 Table 6 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
