@@ -307,3 +307,30 @@ def reference_by_state(instants, held, sign, start, stop):
 def held_error_mv(held, sign, reference):
     """Error of one held sample against the reference of its chop state."""
     return (float(held) - reference[float(sign)]) * 1e3
+
+
+# ---------------------------------------------------------------------------
+# printed figures
+# ---------------------------------------------------------------------------
+
+def printed(path, names):
+    """Figures printed as name = value lines in a simulator log."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no simulator log {path} ({error})") from error
+    found = {}
+    for line in lines:
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                value = float(parts[1])
+            except ValueError as error:
+                raise MeasureError(f"unreadable figure line: {line}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"non-finite figure: {line}")
+            found[parts[0].strip()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} holds no {', '.join(missing)}")
+    return found

@@ -77,7 +77,7 @@ def fit(folder, settings, logs):
     vdd = float(settings["SIGNOFF_VDD"])
     temperature = float(settings["SIGNOFF_TEMP"])
 
-    values = model_fit.static_parameters(model_fit.printed(logs["static"], model_fit.STATIC_FIGURES))
+    values = model_fit.static_parameters(measure.printed(logs["static"], model_fit.STATIC_FIGURES))
 
     volts = measure.read_ac(folder / "loop_v.txt", ["return_p", "return_n", "forward_p", "forward_n"])
     amps = measure.read_ac(folder / "loop_i.txt", ["source_p", "source_n"])
@@ -88,7 +88,7 @@ def fit(folder, settings, logs):
     settling, steps = model_fit.fit_settling(record, vdd, pole2, unity_ac)
     values.update(settling)
 
-    plate_noise = model_fit.printed(logs["noise"], ("noise_uv",))["noise_uv"] * 1e-6
+    plate_noise = measure.printed(logs["noise"], ("noise_uv",))["noise_uv"] * 1e-6
     values["noise_v"] = model_fit.sampled_noise_v(plate_noise, values["hold_gain"], temperature)
     return values, steps, unity_ac, plate_noise
 
@@ -107,7 +107,7 @@ def run_model(binary, folder, parameters):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "MODEL DONE" not in result.stdout:
         raise MeasureError(f"the model run failed (exit {result.returncode}): {result.stdout[-300:]}")
-    figures = model_fit.printed(folder / "model.log", MODEL_FIGURES)
+    figures = measure.printed(folder / "model.log", MODEL_FIGURES)
     return figures, trimmed, residual
 
 

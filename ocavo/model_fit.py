@@ -38,33 +38,6 @@ STATIC_DRIVE = 0.2
 
 
 # ---------------------------------------------------------------------------
-# printed figures
-# ---------------------------------------------------------------------------
-
-def printed(path, names):
-    """Figures printed as name = value lines in a simulator log."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no simulator log {path} ({error})") from error
-    found = {}
-    for line in lines:
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            try:
-                value = float(parts[1])
-            except ValueError as error:
-                raise MeasureError(f"unreadable figure line: {line}") from error
-            if not math.isfinite(value):
-                raise MeasureError(f"non-finite figure: {line}")
-            found[parts[0].strip()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path} holds no {', '.join(missing)}")
-    return found
-
-
-# ---------------------------------------------------------------------------
 # static: gain, offset and trim step
 # ---------------------------------------------------------------------------
 

@@ -274,23 +274,7 @@ def chopped_gain(instants, held, sign, x, offset):
 
 def printed_figures(folder, names):
     """Figures that the deck printed as name = value lines in run.log."""
-    path = os.path.join(folder, "run.log")
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no simulator log ({error})") from error
-    found = {}
-    for line in lines:
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            try:
-                found[parts[0].strip()] = float(parts[1])
-            except ValueError as error:
-                raise MeasureError(f"unreadable figure line: {line}") from error
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"the deck printed no {', '.join(missing)}")
-    return found
+    return measure.printed(os.path.join(folder, "run.log"), names)
 
 
 # ---------------------------------------------------------------------------

@@ -345,3 +345,20 @@ def test_reference_by_state_and_error():
     assert measure.held_error_mv(-0.3812, -1, reference) == pytest.approx(-1.2)
     with pytest.raises(MeasureError):
         measure.reference_by_state(instants, held, np.ones(10), 0, 1e-6)
+
+
+def test_printed_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise_uv = 328.5\nother = 1\n")
+    assert measure.printed(log, ("noise_uv",)) == {"noise_uv": 328.5}
+    log.write_text("noise_uv = nan\n")
+    with pytest.raises(MeasureError):
+        measure.printed(log, ("noise_uv",))
+    log.write_text("noise_uv = abc\n")
+    with pytest.raises(MeasureError):
+        measure.printed(log, ("noise_uv",))
+    log.write_text("other = 1\n")
+    with pytest.raises(MeasureError):
+        measure.printed(log, ("noise_uv",))
+    with pytest.raises(MeasureError):
+        measure.printed(tmp_path / "none.log", ("noise_uv",))

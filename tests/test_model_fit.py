@@ -156,23 +156,6 @@ def test_sampled_noise():
         model_fit.sampled_noise_v(0.0, 1.0, 27)
 
 
-def test_printed_figures(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("noise_uv = 328.5\nother = 1\n")
-    assert model_fit.printed(log, ("noise_uv",)) == {"noise_uv": 328.5}
-    log.write_text("noise_uv = nan\n")
-    with pytest.raises(MeasureError):
-        model_fit.printed(log, ("noise_uv",))
-    log.write_text("noise_uv = abc\n")
-    with pytest.raises(MeasureError):
-        model_fit.printed(log, ("noise_uv",))
-    log.write_text("other = 1\n")
-    with pytest.raises(MeasureError):
-        model_fit.printed(log, ("noise_uv",))
-    with pytest.raises(MeasureError):
-        model_fit.printed(tmp_path / "none.log", ("noise_uv",))
-
-
 def test_parameter_file_round_trip(tmp_path):
     values = {name: float(k + 1) for k, name in enumerate(model_fit.PARAMETERS)}
     path = tmp_path / "model.params"
