@@ -217,8 +217,9 @@ user and system time of every process it started), within the project's 30
 minutes on 8 cores and 150 core-minutes. On a 2-core machine it would take
 about an hour, within CI's 120 minutes. The figures of earlier commits in
 this file's history came from a machine that ran the same benches about
-twice as slowly (the trim bench took 9.5 minutes a run there), so a slower
-machine can take up to twice these times.
+1.9 times as slowly (the trim bench took 9.5 minutes a run there). There
+this run would take about 44 minutes and 220 core-minutes, over both limits,
+so the sign-off time stays in signoff/pending.
 
 The time steps are set by the truncation error, with ngspice's TRTOL cut to 1
 because the decks hold XSPICE devices. Trial runs of the first 2.2 µs of the
