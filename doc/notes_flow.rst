@@ -72,7 +72,8 @@ DRC, antenna       0, 0                            0
 =================  ==============  ==============  ===========
 
 The rows flow_setup_slack, flow_hold_slack and flow_violations are met, as
-``signoff sim signoff/ocavo_drive.toml flow`` printed on the same results.
+``signoff sim signoff/ocavo_drive.toml flow`` printed on the same results,
+and the whole sign-off run of commit ee4caf4 read the same three figures.
 The run took 292 s of user and 13 s of system CPU time (304 s elapsed,
 ``/usr/bin/time`` around flow/run.sh), within the 8 CPU-minutes allowed.
 

@@ -114,11 +114,12 @@ amplifier).
 4. Figures
 ==========
 
-Table 3 gives the figures of `signoff sim signoff/ocavo_drive.toml model` at
-each corner, on the extracted amplifier with the other blocks as schematics,
-rerun after the correction of the residual (section 6). The SNDR and the
-settling gap come from the model, the transistor error from the same run's
-step.
+Table 3 gives the figures of the model bench at each corner in the whole
+sign-off run of commit ee4caf4 (`.ci/run` in a fresh clone), on the
+extracted amplifier with the other blocks as schematics. `signoff sim
+signoff/ocavo_drive.toml model` printed the same figures after the correction
+of the residual (section 6). The SNDR and the settling gap come from the
+model, the transistor error from the same run's step.
 
 Table 3. Model bench figures
 
@@ -138,8 +139,10 @@ held noise, µV (est.)  321.8      289.5      339.1      347.8
 trim step, mV          0.518      0.538      0.510      0.528
 ====================== ========== ========== ========== ==========
 
-With the planted fault tests/faults/tail_quarter_width.patch in a copy of
-the project, the bench at tt fitted a slew of 32 V/µs and a trim step of
+In the same sign-off run the planted fault tests/faults/tail_quarter_width.patch
+made sndr_model read 4.2 to 28.3 dB over the four corners (model fitted to
+the extracted, starved amplifier). In an earlier `signoff sim` at tt on a
+copy of the project with the patch, the bench fitted a slew of 32 V/µs and a trim step of
 1.33 mV, the trim ended with trim_ok low, and sndr_db read 28.3 dB, so
 sndr_model fails. The model's error at 40 ns was 104.4 mV against the
 transistors' 104.7 mV.

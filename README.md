@@ -219,11 +219,12 @@ about an hour, within CI's 120 minutes. The figures of earlier commits in
 this file's history came from a machine that ran the same benches about
 1.9 times as slowly (the trim bench took 9.5 minutes a run there). There
 this run would take about 44 minutes and 220 core-minutes, over both limits,
-so the sign-off time stays in signoff/pending.
+so the limits hold on a machine of this speed only.
 
 The time steps are set by the truncation error, with ngspice's TRTOL cut to 1
 because the decks hold XSPICE devices. Trial runs of the first 2.2 µs of the
-trim deck of mismatch sample 1 at tt (commit 5914ea4) weighed the looser
+trim deck of mismatch sample 1 at tt (commit 5914ea4, extracted amplifier,
+other blocks schematic) weighed the looser
 settings against a run at RELTOL 1e-4. The defaults moved the held samples
 by at most 0.6 µV. XTRTOL of 7 halved the time and moved them by up to
 32 µV, and CHGTOL of 1e-13 cut the time by 27% over the whole trim run but
