@@ -10,7 +10,6 @@ import os
 import pathlib
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from ocavo import measure, model_fit, sndr
 from ocavo.measure import MeasureError
@@ -18,9 +17,6 @@ from ocavo.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ("step", "loop", "noise", "static")
 TONE_CYCLES = 819
-# The sign-off runs the corners side by side, one core each, so the decks of
-# one corner run one after another.
-SIMULATOR_JOBS = 1
 MODEL_FIGURES = ("model_error_cross_mv", "model_error_straight_mv", "trim_code", "trim_ok", "residual_mv")
 
 
@@ -63,10 +59,10 @@ def simulate(name, folder, settings):
     return log
 
 
+# The sign-off runs the corners side by side, one core each, so the decks of
+# one corner run one after another.
 def run_transistors(folder, settings):
-    with ThreadPoolExecutor(max_workers=SIMULATOR_JOBS) as pool:
-        logs = list(pool.map(lambda name: simulate(name, folder, settings), DECKS))
-    return dict(zip(DECKS, logs))
+    return {name: simulate(name, folder, settings) for name in DECKS}
 
 
 # ---------------------------------------------------------------------------
