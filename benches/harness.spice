@@ -98,11 +98,12 @@ ain     [rst_a en_a start_a load_a value4_a value3_a value2_a value1_a value0_a
 * both vectors are listed from the most significant bit down
 actl    [valid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 value4 value3 value2 value1 value0
 +        load start en rst_n clk]
-+       [ok done busy tag prbs half1 half0 trim4 trim3 trim2 trim1 trim0 reset track chop] ctl
++       [live ok done busy tag prbs half1 half0 trim4 trim3 trim2 trim1 trim0 reset track chop] ctl
 .model ctl d_cosim(simulation="$ROOT/build/ctl/ocavo_ctl.so")
 
-aout    [chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0 tag busy done ok]
-+       [chop_a track_a reset_a trim4_a trim3_a trim2_a trim1_a trim0_a half1_a half0_a tag_a busy_a done_a ok_a] dac
+aout    [chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0 tag busy done ok live]
++       [chop_a track_a reset_a trim4_a trim3_a trim2_a trim1_a trim0_a half1_a half0_a tag_a busy_a done_a ok_a
++        live_a] dac
 
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

@@ -26,7 +26,7 @@ rsrcn   srcn  inn 200
 * macro, opened at the amplifier outputs
 *-----------------------------------------------------------------------------
 xbias    en ibamp ibtrim ibcm vdd 0 bias
-xchop    ap an chop sp sn vdd 0 chopper
+xchop    ap an chop en sp sn vdd 0 chopper
 xamp     sp sn aop aon cmc ibamp ibtrim en trimlo trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 amplifier
 xcmfb    outp outn vcm cmc ibcm en vdd 0 cmfb
 xsampler inp inn ap an sp sn outp outn vcm track reset dacp dacn cmpp cmpn vdd 0 sampler

@@ -1,7 +1,7 @@
 * startup  Supply ramped from 0 V in 5 us with en high, all nodes at 0 V
 
 * The sample taken 1 us after the ramp is compared with the mean of its chop
-* state from 3 us later.
+* state from 1.5 us later.
 
 .include $ROOT/benches/harness.spice
 .include $ROOT/cells/ocavo_drive.spice
@@ -34,9 +34,10 @@ set num_threads=1
 * KLU also lets the operating point converge where the default solver fell
 * back to a transient one
 option klu
-save v(track) v(chop) v(cmpp) v(cmpn)
-tran 1n 9.4u 0 0.9n uic
+save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
+tran 1n 8.55u 0 0.9n uic
 let held = v(cmpp) - v(cmpn)
-wrdata startup.txt v(track) v(chop) held
+let x = v(srcp) - v(srcn)
+wrdata startup.txt v(track) v(chop) held x
 .endc
 .end

@@ -2,7 +2,7 @@
 * chopper.spice  Transmission-gate chopper at the summing nodes
 *-----------------------------------------------------------------------------
 
-.subckt chopper ap an chop sp sn vdd vss
+.subckt chopper ap an chop en sp sn vdd vss
 
 *-----------------------------------------------------------------------------
 * Input buffer
@@ -14,20 +14,34 @@ xbuf2n  chopd  chopb  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  a
 xbuf2p  chopd  chopb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.25  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 *-----------------------------------------------------------------------------
+* Enable
+*-----------------------------------------------------------------------------
+
+* In power-down both phases are held off, so no gate conducts and neither
+* the signal source nor vcm drives a current through the resistors.
+xenn    enb    en     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xenp    enb    en     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.25  ad=0.29    as=0.29    pd=2.58  ps=2.58
+
+*-----------------------------------------------------------------------------
 * Break-before-make core
 *-----------------------------------------------------------------------------
 
-* straight phase, NOR of chop and the crossed nfet gate
-xnors1p  straightm  chopd      vdd        vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ series pair, twice the inverter pfet
+* Both NORs pull up through one header, which only one of them uses at a time.
+xnorhp   norhead    enb        vdd        vdd  sky130_fd_pr__pfet_01v8  w=12  l=0.25  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ twice a NOR pfet, so the chop delay hardly moves
+
+* straight phase, NOR of chop, the crossed nfet gate and power-down
+xnors1p  straightm  chopd      norhead    vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ series pair, twice the inverter pfet
 xnors2p  straight   crossfb    straightm  vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xnors1n  straight   chopd      vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnors2n  straight   crossfb    vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnors3n  straight   enb        vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
-* crossed phase, NOR of inverted chop and the straight nfet gate
-xnorx1p  crossm     chopb      vdd        vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58
+* crossed phase, NOR of inverted chop, the straight nfet gate and power-down
+xnorx1p  crossm     chopb      norhead    vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xnorx2p  cross      straightfb crossm     vdd  sky130_fd_pr__pfet_01v8  w=6  l=0.25  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xnorx1n  cross      chopb      vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xnorx2n  cross      straightfb vss        vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnorx3n  cross      enb        vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 *-----------------------------------------------------------------------------
 * Gate drivers

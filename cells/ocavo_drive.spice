@@ -6,7 +6,7 @@
 + dacp dacn cmpp cmpn vdd vss
 
 xbias    en ibamp ibtrim ibcm vdd vss bias
-xchop    ap an chop sp sn vdd vss chopper
+xchop    ap an chop en sp sn vdd vss chopper
 xamp     sp sn outp outn cmc ibamp ibtrim en trim4 trim3 trim2 trim1 trim0 half1 half0 vdd vss amplifier
 xcmfb    outp outn vcm cmc ibcm en vdd vss cmfb
 xsampler inp inn ap an sp sn outp outn vcm track reset dacp dacn cmpp cmpn vdd vss sampler

@@ -365,6 +365,74 @@ then read 0.018 mV and 0.050 µA for wake at ff, 85 C, and the planted start-up
 fault 723 mV at ss, -40 C, and the run of commit cdb4cd1 passed every
 corner and caught every fault.
 
+3.20 First sample after enable at the shortest track phase
+-----------------------------------------------------------
+
+The controller passes en through two flip-flops and used to start tracking at
+the next sample boundary, so the first track phase began anywhere from about
+10 ns to 110 ns after en. The wake bench raised en only where it began about
+60 ns after. Moved 50 ns later, the first held sample (51.5 ns after en) read
+1.06 mV off from cold and 1.82 mV off after 50 ns off at ss, -40 C, while the
+second read 0.016 mV or less. Cause: the bias core, the cmfb and the
+amplifier had not reached their operating point when the first track phase
+started, and in power-down the outputs, the sense node and the summing
+nodes sat wherever the source's common mode and the cmfb tie put them.
+
+Fix: the sequencer counts 16 ticks (80 ns) after the synchronized en and only
+then starts a track phase at the next sample boundary, so the first sample is
+taken 130 to 230 ns after en, always on a driver that has woken. The new
+controller output live_tag marks each code whose sample had its whole track
+phase, so codes converted during the count, in power-down or after a track
+phase cut short read low and the receiver discards them. The hold-off was
+chosen over a faster wake because it costs no current, no bias change and
+no new analog node, only one sample of latency at most, and the 500 ns row
+is met by the second and later samples with a wide margin. A faster bias
+start-up would have had to settle every node within the 50 ns of the
+shortest phase at the cold slow corner.
+
+The wake bench now runs twice from a DC point with en low: once with en 0.5 ns
+before a sampling instant, which gives the latest first sample (about 200 ns)
+and the least time for the last sample within 500 ns, and once 30 ns earlier
+in the sample, just before the clock edge that ends the count on a sample
+boundary, which gives the earliest (about 130 ns). Each run wakes from cold
+and after 50 ns and 2 µs off. The project row wake_first holds the first live
+sample of all six wakes within 0.8 mV. A design run at ss, -40 C
+(``signoff sim signoff/ocavo_drive.toml wake --corner ss_m40C_1v71``,
+extracted amplifier, other blocks schematic) read 0.022 mV for the earliest
+first sample, 131.5 ns after en from cold, and 0.015 mV for the last sample
+within 500 ns.
+
+The references of the wake and startup benches are the mean held voltage of
+each chop state from 1.5 µs after the wake (formerly 3 µs), and each bench
+now fails when either reference differs from +G·x or -G·x by more than 1% of
+G·x, with G taken from the two references of the same record, or when G lies
+outside 0.85 to 1.0. A macro that never woke, with held samples of +118 and
+-137 mV for a 0.4 V input, used to pass the comparison with later samples of
+the same run (tests/test_post.py holds that record as a known answer).
+
+3.21 vcm and the signal source drew current in power-down
+---------------------------------------------------------
+
+In power-down the vcm pin drew 10.4 to 12.3 µA (ss, -40 C to ff, 85 C), and
+the wake bench counted only vdd. Cause: the chopper's straight gates stayed
+on with en low, so a path ran from vcm through the cmfb's 10 kΩ tie, its
+sense resistors, Rf, the chopper and Rin into the signal source at its 0.5 V
+common mode. The same path carried about 4.5 µA of differential current from
+the source itself, through the two 40 kΩ sense resistors.
+
+Fix: the chopper now takes en and holds both phases off in power-down (a
+third input on each break-before-make NOR, with one shared header pfet), so
+neither the source nor vcm reaches the resistors. The cmfb tie stays closed.
+Opening it instead, as first planned, would have cut the vcm path alone,
+left the source's differential path through the sense pair, and let the
+outputs and the sense node float while en is low. With the chopper open,
+the tie carries no current and holds the sense node, the outputs (through the
+sense resistors) and the summing nodes (through Rf) at vcm, which is where
+they wake. The power-down figure off_ua is now the sum of the average
+currents drawn from vdd, vcm and both signal sources, each printed on its
+own. A design run at ss, -40 C read 0.34 nA from vdd, 0.5 pA from vcm and
+2.8 pA from the source.
+
 4. Block notes
 ==============
 

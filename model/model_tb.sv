@@ -33,6 +33,7 @@ module model_tb;
   logic [1:0] half;
   logic       prbs_out;
   logic       chop_tag;
+  logic       live_tag;
   logic       trim_busy;
   logic       trim_done;
   logic       trim_ok;
@@ -65,6 +66,7 @@ module model_tb;
     .half       (half),
     .prbs_out   (prbs_out),
     .chop_tag   (chop_tag),
+    .live_tag   (live_tag),
     .trim_busy  (trim_busy),
     .trim_done  (trim_done),
     .trim_ok    (trim_ok)

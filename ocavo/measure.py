@@ -304,6 +304,40 @@ def reference_by_state(instants, held, sign, start, stop):
     return reference
 
 
+def reference_gain(reference, x, tolerance=0.01, gain_range=(0.85, 1.0)):
+    """Gain of a settled DC record, checked against a working macro.
+
+    The chop states' references of a working macro lie at +G x + o and
+    -G x + o, with o a small offset. The record fails when either reference
+    differs from its +G x or -G x by more than tolerance of G x, or when
+    G lies outside gain_range, so that a macro that never woke, and only
+    holds still, does not pass as settled.
+    """
+    if abs(x) < 1e-3:
+        raise MeasureError("no input to check the references against")
+    gain = (reference[1.0] - reference[-1.0]) / (2 * x)
+    if not gain_range[0] <= gain <= gain_range[1]:
+        raise MeasureError(f"gain {gain:.4f} from the references lies outside "
+                           f"{gain_range[0]:g} to {gain_range[1]:g}: the macro is not working")
+    for state in (1.0, -1.0):
+        expected = state * gain * x
+        if abs(reference[state] - expected) > tolerance * abs(expected):
+            raise MeasureError(f"the reference of chop state {state:+.0f} lies "
+                               f"{(reference[state] - expected) * 1e3:.3f} mV from {expected * 1e3:.3f} mV, "
+                               f"beyond {tolerance:.0%}")
+    return gain
+
+
+def first_live_sample(instants, live, start):
+    """Index of the first sampling instant after start whose live tag is set."""
+    instants = np.asarray(instants, float)
+    live = np.asarray(live, bool)
+    after = np.nonzero((instants > start) & live)[0]
+    if len(after) == 0:
+        raise MeasureError(f"no live sample after {start * 1e9:.1f} ns")
+    return int(after[0])
+
+
 def held_error_mv(held, sign, reference):
     """Error of one held sample against the reference of its chop state."""
     return (float(held) - reference[float(sign)]) * 1e3

@@ -148,39 +148,64 @@ def thd_samples(folder, vdd=None):
 # ---------------------------------------------------------------------------
 
 WAKE_WINDOW = 500e-9
-SETTLED_AFTER = 3e-6
+SETTLED_AFTER = 1.5e-6
+WAKE_EVENTS = ("cold", "gap_50ns", "gap_2us")
+WAKE_RUNS = ("late", "early")
+LIVE_DELAY = 25e-9
 
 
 def wake(folder):
     vdd = supply(folder)
     check_operating_point(folder)
-    record = measure.read_wrdata(os.path.join(folder, "wake.txt"), ["track", "chop", "held", "en"])
-    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
-    rises = measure.rising_edges(record["time"], record["en"], vdd / 2)
-    falls = measure.falling_edges(record["time"], record["en"], vdd / 2)
-    if len(rises) != 3:
-        raise MeasureError(f"{len(rises)} enable edges, expected 3")
-    cold = measure.last_sample_within(instants, rises[0], WAKE_WINDOW)
-    start = instants[cold] + SETTLED_AFTER
-    stop = min(fall for fall in falls if fall > start) if any(falls > start) else record["time"][-1]
-    reference = measure.reference_by_state(instants, held, sign, start, stop)
-    errors = []
-    for name, rise in zip(("cold", "gap_50ns", "gap_2us"), rises):
-        k = measure.last_sample_within(instants, rise, WAKE_WINDOW)
-        error = measure.held_error_mv(held[k], sign[k], reference)
-        emit(f"error_{name}_mv", error)
-        emit(f"judged_{name}_ns", (instants[k] - rise) * 1e9)
-        errors.append(error)
-    emit("error_mv", abs(measure.worst(errors)))
+    last_errors, first_errors, first_delays = [], [], []
+    for run in WAKE_RUNS:
+        record = measure.read_wrdata(os.path.join(folder, f"wake_{run}.txt"),
+                                     ["track", "chop", "held", "en", "x", "live"])
+        instants, held, sign, x = measure.held_samples(record, vdd, READOUT_DELAY)
+        live = np.array([measure.value_at(record, "live", t + LIVE_DELAY) > vdd / 2 for t in instants])
+        rises = measure.rising_edges(record["time"], record["en"], vdd / 2)
+        falls = measure.falling_edges(record["time"], record["en"], vdd / 2)
+        if len(rises) != len(WAKE_EVENTS):
+            raise MeasureError(f"{run} run: {len(rises)} enable edges, expected {len(WAKE_EVENTS)}")
+        reference = settled_reference(record, instants, held, sign, x, rises[0] + SETTLED_AFTER, falls)
+        emit(f"gain_{run}", measure.reference_gain(reference, float(np.mean(x))))
+
+        for name, rise in zip(WAKE_EVENTS, rises):
+            k = measure.last_sample_within(instants, rise, WAKE_WINDOW)
+            error = measure.held_error_mv(held[k], sign[k], reference)
+            emit(f"error_{run}_{name}_mv", error)
+            emit(f"judged_{run}_{name}_ns", (instants[k] - rise) * 1e9)
+            last_errors.append(error)
+
+            first = measure.first_live_sample(instants, live, rise)
+            if np.any((instants > rise) & (instants < instants[first])):
+                raise MeasureError(f"{run} run, {name}: a sample before the first live one")
+            error = measure.held_error_mv(held[first], sign[first], reference)
+            emit(f"first_{run}_{name}_mv", error)
+            emit(f"first_{run}_{name}_ns", (instants[first] - rise) * 1e9)
+            first_errors.append(error)
+            first_delays.append(instants[first] - rise)
+
+    emit("error_mv", abs(measure.worst(last_errors)))
+    emit("first_error_mv", abs(measure.worst(first_errors)))
+    emit("first_earliest_ns", min(first_delays) * 1e9)
+    emit("first_latest_ns", max(first_delays) * 1e9)
+
+
+def settled_reference(record, instants, held, sign, x, start, falls):
+    """Chop-state references from start until en next falls, or the end."""
+    later = falls[falls > start]
+    stop = later[0] if len(later) else record["time"][-1]
+    return measure.reference_by_state(instants, held, sign, start, stop)
 
 
 def startup(folder):
     vdd = supply(folder)
-    record = measure.read_wrdata(os.path.join(folder, "startup.txt"), ["track", "chop", "held"])
-    instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+    record = measure.read_wrdata(os.path.join(folder, "startup.txt"), ["track", "chop", "held", "x"])
+    instants, held, sign, x = measure.held_samples(record, vdd, READOUT_DELAY)
     k = measure.last_sample_within(instants, 5e-6, 1e-6)
-    reference = measure.reference_by_state(instants, held, sign, instants[k] + SETTLED_AFTER,
-                                           record["time"][-1])
+    reference = settled_reference(record, instants, held, sign, x, instants[k] + SETTLED_AFTER, np.array([]))
+    emit("gain", measure.reference_gain(reference, float(np.mean(x))))
     emit("error_mv", abs(measure.held_error_mv(held[k], sign[k], reference)))
 
 

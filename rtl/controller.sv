@@ -18,6 +18,7 @@ module controller (
   output logic [1:0] half,
   output logic       prbs_out,
   output logic       chop_tag,
+  output logic       live_tag,
   output logic       trim_busy,
   output logic       trim_done,
   output logic       trim_ok
@@ -65,6 +66,7 @@ module controller (
   logic prbs_next;
   logic chop_next;
   logic sample_start;
+  logic sample_taken;
 
   // a trim alternates chop so that every sum holds both states equally
   assign chop_next = trim_busy ? ~chop : prbs_next;
@@ -85,27 +87,41 @@ module controller (
     .chop         (chop),
     .track        (track),
     .reset        (reset),
-    .sample_start (sample_start)
+    .sample_start (sample_start),
+    .sample_taken (sample_taken)
   );
 
   // ---------------------------------------------------------------------------
-  // Chop tag
+  // Chop and live tags
   // ---------------------------------------------------------------------------
 
   // The chop bit is followed while track is high, so a sample cut short by
   // en falling still gets the chop it was tracked with, and valid may come
-  // at any time before the next track phase.
+  // at any time before the next track phase. live_tag marks a code whose
+  // sample had its whole track phase, so the codes converted during the
+  // wake hold-off, in power-down or after a track phase cut short read 0.
   logic held_chop;
+  logic held_live;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held_chop <= 1'b0;
+      held_live <= 1'b0;
       chop_tag  <= 1'b0;
+      live_tag  <= 1'b0;
     end else begin
       if (track)
         held_chop <= chop;
-      if (valid_pulse)
+
+      if (sample_taken)
+        held_live <= 1'b1;
+      else if (track || valid_pulse)
+        held_live <= 1'b0;
+
+      if (valid_pulse) begin
         chop_tag <= held_chop;
+        live_tag <= held_live;
+      end
     end
   end
 

@@ -18,12 +18,13 @@
 //   [20]      valid             [12]      trim_busy
 //                               [13]      trim_done
 //                               [14]      trim_ok
+//                               [15]      live_tag
 
 `timescale 1ns / 1ps
 
 module ocavo_ctl (
   input  wire [20:0] din,
-  output wire [14:0] dout
+  output wire [15:0] dout
 );
 
   controller u_controller (
@@ -44,7 +45,8 @@ module ocavo_ctl (
     .chop_tag   (dout[11]),
     .trim_busy  (dout[12]),
     .trim_done  (dout[13]),
-    .trim_ok    (dout[14])
+    .trim_ok    (dout[14]),
+    .live_tag   (dout[15])
   );
 
 endmodule

@@ -362,3 +362,44 @@ def test_printed_figures(tmp_path):
         measure.printed(log, ("noise_uv",))
     with pytest.raises(MeasureError):
         measure.printed(tmp_path / "none.log", ("noise_uv",))
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -1.0), (-1.0, 1.0)])
+def test_reference_gain_known_answer(first, second):
+    x = 0.4
+    reference = {first: first * 0.94 * x + 1e-3, second: second * 0.94 * x + 1e-3}
+    assert measure.reference_gain(reference, x) == pytest.approx(0.94)
+
+
+def test_reference_gain_fails_on_an_offset_beyond_one_percent():
+    x, gain = 0.4, 0.94
+    offset = 0.011 * gain * x
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: gain * x + offset, -1.0: -gain * x + offset}, x)
+    offset = 0.009 * gain * x
+    assert measure.reference_gain({1.0: gain * x + offset, -1.0: -gain * x + offset}, x) == pytest.approx(gain)
+
+
+def test_reference_gain_fails_on_a_dead_macro():
+    # held samples of a macro whose bias never started: +118 and -137 mV for 0.4 V
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: 0.118, -1.0: -0.137}, 0.4)
+    # a dead macro that holds symmetric references still has the wrong gain
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: 0.12, -1.0: -0.12}, 0.4)
+    # half the gain, or a swapped sign
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: 0.188, -1.0: -0.188}, 0.4)
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: -0.376, -1.0: 0.376}, 0.4)
+    with pytest.raises(MeasureError):
+        measure.reference_gain({1.0: 0.376, -1.0: -0.376}, 0.0)
+
+
+def test_first_live_sample():
+    instants = np.array([100e-9, 200e-9, 300e-9, 400e-9])
+    live = np.array([True, False, True, True])
+    assert measure.first_live_sample(instants, live, 150e-9) == 2
+    assert measure.first_live_sample(instants, live, 50e-9) == 0
+    with pytest.raises(MeasureError):
+        measure.first_live_sample(instants, np.zeros(4, bool), 50e-9)

@@ -298,3 +298,163 @@ def test_trim_prints_the_gain_error_as_a_magnitude(tmp_path, capsys):
     post.trim(str(tmp_path))
     printed = figures(capsys)
     assert printed["gain_error_ppm"] == pytest.approx(abs(printed["gain_error"]) * 1e6, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# wake and start-up
+# ---------------------------------------------------------------------------
+
+WAKE_HOLD = 90e-9          # en to the first track phase at the earliest phase
+
+
+def wake_record(shift, errors=None, gain=0.94, offset=0.5e-3, x_level=0.4, live_first=True, end=6.8e-6,
+                straight=None, crossed=None):
+    """A wake record on the sequencer's grid.
+
+    en rises at 1157, 3757 and 6357 ns less shift and falls at 3707 and
+    4357 ns less shift. The first track phase starts at the first sample
+    boundary at least 90 ns after en, and errors maps (event, which) to a
+    planted error in volts on the first or the last sample within 500 ns.
+    """
+    errors = errors or {}
+    rises = [1157e-9 - shift, 3757e-9 - shift, 6357e-9 - shift]
+    falls = [3707e-9 - shift, 4357e-9 - shift]
+    time = np.arange(0, end, 0.5e-9)
+    en = np.zeros_like(time)
+    for rise, fall in zip(rises, falls + [end + 1]):
+        en[(time >= rise) & (time < fall)] = VDD
+    track = np.zeros_like(time)
+    chop = np.zeros_like(time)
+    held = np.zeros_like(time)
+    live = np.zeros_like(time)
+    for k in range(int((end - 117.5e-9) // 100e-9) + 1):
+        start = 117.5e-9 + k * 100e-9
+        instant = start + 40e-9
+        active = [n for n, (rise, fall) in enumerate(zip(rises, falls + [end + 1]))
+                  if start >= rise + WAKE_HOLD and instant < fall]
+        if not active:
+            continue
+        event = active[0]
+        sign = -1 if BALANCED[k % len(BALANCED)] else 1
+        value = gain * sign * x_level + offset
+        if straight is not None:
+            value = straight if sign > 0 else crossed
+        first = start - rises[event] < WAKE_HOLD + 100e-9
+        last = instant <= rises[event] + 500e-9 < instant + 100e-9
+        name = ("cold", "gap_50ns", "gap_2us")[event]
+        value += errors.get((name, "first"), 0.0) if first else 0.0
+        value += errors.get((name, "last"), 0.0) if last else 0.0
+        in_sample = (time >= start) & (time < start + 100e-9)
+        track[in_sample & (time < instant)] = VDD
+        chop[in_sample] = VDD * (sign < 0)
+        held[in_sample] = value
+        if live_first or not first:
+            live[(time >= instant + 20.2e-9) & (time < instant + 100e-9)] = VDD
+    x = np.full_like(time, x_level)
+    return time, [track, chop, held, en, x, live]
+
+
+def write_wake(folder, late=None, early=None, **options):
+    write_columns(folder / "wake_late.txt", *wake_record(0.0, late, **options))
+    write_columns(folder / "wake_early.txt", *wake_record(30e-9, early, **options))
+    (folder / "run.log").write_text("off_ua = 0.05\n")
+
+
+def test_wake_first_and_last_samples_known_answer(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path, late={("gap_2us", "last"): -0.30e-3}, early={("cold", "first"): 0.50e-3})
+    post.wake(tmp_path)
+    printed = figures(capsys)
+    assert printed["first_early_cold_mv"] == pytest.approx(0.50, abs=1e-6)
+    assert printed["error_late_gap_2us_mv"] == pytest.approx(-0.30, abs=1e-6)
+    assert printed["first_error_mv"] == pytest.approx(0.50, abs=1e-6)
+    assert printed["error_mv"] == pytest.approx(0.30, abs=1e-6)
+    assert printed["first_early_cold_ns"] == pytest.approx(130.5, abs=0.5)
+    assert printed["first_late_cold_ns"] == pytest.approx(200.5, abs=0.5)
+    assert printed["first_earliest_ns"] == pytest.approx(130.5, abs=0.5)
+    assert printed["judged_late_cold_ns"] == pytest.approx(400.5, abs=0.5)
+    assert printed["gain_late"] == pytest.approx(0.94)
+
+
+def test_wake_worst_in_the_other_order(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path, late={("gap_50ns", "first"): -0.70e-3}, early={("gap_2us", "last"): 0.20e-3})
+    post.wake(tmp_path)
+    printed = figures(capsys)
+    assert printed["first_error_mv"] == pytest.approx(0.70, abs=1e-6)
+    assert printed["error_mv"] == pytest.approx(0.20, abs=1e-6)
+
+
+def test_wake_fails_on_a_dead_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path, straight=0.118, crossed=-0.137)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path)
+
+
+def test_wake_fails_without_a_live_first_sample(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path, live_first=False)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path)
+
+
+def test_wake_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path)
+    (tmp_path / "wake_early.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path)
+
+
+def test_wake_fails_on_a_fallback_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wake(tmp_path)
+    (tmp_path / "run.log").write_text("Note: transient op started\n")
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path)
+
+
+def startup_record(error=0.0, straight=None, crossed=None, gain=0.94, end=8.6e-6):
+    time = np.arange(0, end, 0.5e-9)
+    track = np.zeros_like(time)
+    chop = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for k in range(int((end - 117.5e-9) // 100e-9) + 1):
+        start = 117.5e-9 + k * 100e-9
+        instant = start + 40e-9
+        sign = -1 if BALANCED[k % len(BALANCED)] else 1
+        value = gain * sign * 0.4 + 0.3e-3
+        if straight is not None:
+            value = straight if sign > 0 else crossed
+        if 5.9e-6 < instant <= 6e-6:
+            value += error
+        in_sample = (time >= start) & (time < start + 100e-9)
+        track[in_sample & (time < instant)] = VDD
+        chop[in_sample] = VDD * (sign < 0)
+        held[in_sample] = value
+    return time, [track, chop, held, np.full_like(time, 0.4)]
+
+
+def test_startup_known_answer(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_columns(tmp_path / "startup.txt", *startup_record(error=-0.6e-3))
+    post.startup(tmp_path)
+    printed = figures(capsys)
+    assert printed["error_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert printed["gain"] == pytest.approx(0.94)
+
+
+def test_startup_fails_on_a_dead_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_columns(tmp_path / "startup.txt", *startup_record(straight=0.118, crossed=-0.137))
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time, columns = startup_record()
+    write_columns(tmp_path / "startup.txt", time, columns[:3])
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)

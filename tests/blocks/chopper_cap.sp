@@ -22,13 +22,13 @@ rsap   sap   bias 1.35k
 rsan   san   bias 1.35k
 vssp   ssp   0    dc 0.75 ac 1
 vssn   ssn   0    0.75
-xs     sap san 0   ssp ssn vdd 0  chopper
+xs     sap san 0 vdd   ssp ssn vdd 0  chopper
 
 rxap   xap   bias 1.35k
 rxan   xan   bias 1.35k
 vxsp   xsp   0    dc 0.75 ac 1
 vxsn   xsn   0    0.75
-xx     xap xan vdd xsp xsn vdd 0  chopper
+xx     xap xan vdd vdd xsp xsn vdd 0  chopper
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ vxn    an    ap   0
 vsp    sp    ap   1m
 vsn    sn    an   1m
 
-xdut   ap an chop sp sn vdd 0  chopper
+xdut   ap an chop vdd sp sn vdd 0  chopper
 
 .control
 set num_threads=1

@@ -20,11 +20,11 @@ vxn    an    ap   0
 
 vssp   ssp   ap   1m
 vssn   ssn   an   1m
-xs     ap an 0   ssp ssn vdd 0  chopper
+xs     ap an 0 vdd   ssp ssn vdd 0  chopper
 
 vxsp   xsp   an   1m
 vxsn   xsn   ap   1m
-xx     ap an vdd xsp xsn vdd 0  chopper
+xx     ap an vdd vdd xsp xsn vdd 0  chopper
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ rsn    sn    fb   1.6k
 csp    sp    0    0.5p
 csn    sn    0    0.5p
 
-xdut   ap an chop sp sn vdd 0  chopper
+xdut   ap an chop vdd sp sn vdd 0  chopper
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ vzip   zip  0  0.6
 vzin   zin  0  0.6
 rzsp   zip  zinp  200
 rzsn   zin  zinn  200
-xzchop zap zan 0 zsp zsn vdd 0  chopper
+xzchop zap zan 0 vdd zsp zsn vdd 0  chopper
 ezop   zop  0  vol = '0.9 - 500*(v(zsp) - v(zsn))'
 ezon   zon  0  vol = '0.9 + 500*(v(zsp) - v(zsn))'
 xz     zinp zinn zap zan zsp zsn zop zon vcm track reset zdp zdn zcp zcn vdda 0  sampler
@@ -53,7 +53,7 @@ vfip   fip  0  1.0
 vfin   fin  0  0.2
 rfsp   fip  finp  200
 rfsn   fin  finn  200
-xfchop fap fan 0 fsp fsn vdd 0  chopper
+xfchop fap fan 0 vdd fsp fsn vdd 0  chopper
 efop   fop  0  vol = '0.9 - 500*(v(fsp) - v(fsn))'
 efon   fon  0  vol = '0.9 + 500*(v(fsp) - v(fsn))'
 xf     finp finn fap fan fsp fsn fop fon vcm track reset fdp fdn fcp fcn vdd 0  sampler

@@ -36,6 +36,7 @@ module controller_tb;
   logic [1:0] half;
   logic       prbs_out;
   logic       chop_tag;
+  logic       live_tag;
   logic       trim_busy;
   logic       trim_done;
   logic       trim_ok;
@@ -57,6 +58,7 @@ module controller_tb;
     .half       (half),
     .prbs_out   (prbs_out),
     .chop_tag   (chop_tag),
+    .live_tag   (live_tag),
     .trim_busy  (trim_busy),
     .trim_done  (trim_done),
     .trim_ok    (trim_ok)
@@ -300,6 +302,36 @@ module controller_tb;
   end
 
   // ---------------------------------------------------------------------------
+  // Live tag monitor
+  // ---------------------------------------------------------------------------
+
+  // A sample is live when track was high for its whole 8 ticks. The tag is
+  // compared where chop_tag is, on the falling edge that reads valid high.
+  int   track_run    = 0;
+  logic live_expect  = 1'b0;
+  int   live_checked = 0;
+  int   dead_checked = 0;
+
+  always @(negedge clk) begin
+    if (track)
+      track_run++;
+    else if (track_run != 0) begin
+      live_expect = (track_run == 8);
+      track_run   = 0;
+    end
+
+    if (tag_check && tag_armed && valid) begin
+      if (live_tag !== live_expect)
+        fail($sformatf("live_tag %b for a sample tracked %s at %0t", live_tag,
+                       live_expect ? "whole" : "short", $time));
+      if (live_expect)
+        live_checked++;
+      else
+        dead_checked++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // PRBS
   // ---------------------------------------------------------------------------
 
@@ -376,10 +408,15 @@ module controller_tb;
       fail($sformatf("%s: outputs moved in %0d of %0d clocks with en low", label, bad, count));
   endtask
 
+  // two synchronizer clocks, the wake count and the clock that raises track
+  localparam int WAKE_FIRST = 2 + 16 + 1;
+
   task automatic check_wake();
     int waited;
     int worst_wait;
+    int best_wait;
     worst_wait = 0;
+    best_wait  = 1000;
     for (int offset = 0; offset < TICKS; offset++) begin
       phase_check = 1'b0;
       en          = 1'b0;
@@ -389,19 +426,24 @@ module controller_tb;
       en          = 1'b1;
       phase_check = 1'b1;
       waited      = 0;
-      while (!track && waited < 2 * TICKS) begin
+      while (!track && waited < 3 * TICKS) begin
         if (chop !== 1'b0 || reset !== 1'b1)
           fail($sformatf("wake %0d: outputs moved before the first track", offset));
         @(negedge clk);
         waited++;
       end
       if (!track)
-        fail($sformatf("wake %0d: no track within %0d clocks", offset, 2 * TICKS));
+        fail($sformatf("wake %0d: no track within %0d clocks", offset, 3 * TICKS));
+      else if (waited < WAKE_FIRST || waited > WAKE_FIRST + TICKS - 1)
+        fail($sformatf("wake %0d: first track %0d clocks after en, expected %0d to %0d",
+                       offset, waited, WAKE_FIRST, WAKE_FIRST + TICKS - 1));
       if (waited > worst_wait)
         worst_wait = waited;
+      if (waited < best_wait)
+        best_wait = waited;
       cycles(3 * TICKS);
     end
-    $display("wake: %0d phases, first track at most %0d clocks after en", TICKS, worst_wait);
+    $display("wake: %0d phases, first track %0d to %0d clocks after en", TICKS, best_wait, worst_wait);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -738,6 +780,9 @@ module controller_tb;
     check_noise(model.noise_v * 1e6, "noise at tt");
 
     $display("chop_tag: %0d samples checked", tag_checked);
+    $display("live_tag: %0d whole and %0d short samples checked", live_checked, dead_checked);
+    if (dead_checked == 0)
+      fail("live_tag: no short sample was checked");
     foreach (missed[n])
       $display("miss %s: %0d failures", missed[n], case_failures[missed[n]]);
     $display("failures = %0d", failures);

@@ -27,7 +27,7 @@ abridge [clk_a rst_a en_a load_a vdd 0] [clk rst_n en trim_load one zero] adc
 * deck must run from the project top directory.
 acosim [zero zero zero zero zero zero zero zero zero zero zero
 +       one zero one one zero trim_load zero en rst_n clk]
-+      [trim_ok trim_done trim_busy chop_tag prbs_out half1 half0
++      [live_tag trim_ok trim_done trim_busy chop_tag prbs_out half1 half0
 +       trim4 trim3 trim2 trim1 trim0 reset track chop] ctl
 .model ctl d_cosim(simulation="./build/ctl/ocavo_ctl.so")
 
@@ -86,7 +86,8 @@ if rise_first lt 0 or rise_second lt 0 or fall_first lt 0 or reset_up lt 0 or re
   echo "FAIL a phase edge is missing"
   let failures = failures + 1
 end
-if wake_ns gt 120 or wake_ns lt 0
+* 2 synchronizer clocks and 16 wake ticks, then up to a whole sample
+if wake_ns gt 195 or wake_ns lt 85
   echo "FAIL first track $&wake_ns ns after en"
   let failures = failures + 1
 end

@@ -39,9 +39,9 @@ module lockstep_tb;
   logic [9:0] code       = 10'd512;
   logic       valid      = 1'b0;
 
-  // chop, track, reset, trim, half, prbs_out, chop_tag, busy, done, ok
-  logic [14:0] design_out;
-  logic [14:0] reference_out;
+  // live_tag, chop, track, reset, trim, half, prbs_out, chop_tag, busy, done, ok
+  logic [15:0] design_out;
+  logic [15:0] reference_out;
 
   controller dut (
     .clk        (clk),
@@ -59,6 +59,7 @@ module lockstep_tb;
     .half       (design_out[6:5]),
     .prbs_out   (design_out[4]),
     .chop_tag   (design_out[3]),
+    .live_tag   (design_out[15]),
     .trim_busy  (design_out[2]),
     .trim_done  (design_out[1]),
     .trim_ok    (design_out[0])
@@ -80,6 +81,7 @@ module lockstep_tb;
     .half       (reference_out[6:5]),
     .prbs_out   (reference_out[4]),
     .chop_tag   (reference_out[3]),
+    .live_tag   (reference_out[15]),
     .trim_busy  (reference_out[2]),
     .trim_done  (reference_out[1]),
     .trim_ok    (reference_out[0])
@@ -112,9 +114,9 @@ module lockstep_tb;
   int failures = 0;
   int clock    = 0;
 
-  function automatic string show(input logic [14:0] value);
-    return $sformatf("chop %b track %b reset %b trim %b half %b prbs_out %b chop_tag %b busy %b done %b ok %b",
-                     value[14], value[13], value[12], value[11:7], value[6:5],
+  function automatic string show(input logic [15:0] value);
+    return $sformatf("live_tag %b chop %b track %b reset %b trim %b half %b prbs_out %b chop_tag %b busy %b done %b ok %b",
+                     value[15], value[14], value[13], value[12], value[11:7], value[6:5],
                      value[4], value[3], value[2], value[1], value[0]);
   endfunction
 

@@ -21,6 +21,7 @@ module reset_tb;
   logic [1:0] half;
   logic       prbs_out;
   logic       chop_tag;
+  logic       live_tag;
   logic       trim_busy;
   logic       trim_done;
   logic       trim_ok;
@@ -41,6 +42,7 @@ module reset_tb;
     .half       (half),
     .prbs_out   (prbs_out),
     .chop_tag   (chop_tag),
+    .live_tag   (live_tag),
     .trim_busy  (trim_busy),
     .trim_done  (trim_done),
     .trim_ok    (trim_ok)
@@ -52,12 +54,13 @@ module reset_tb;
   // Unknown flags, one per output port
   // ---------------------------------------------------------------------------
 
-  localparam int OUTPUTS = 10;
+  localparam int OUTPUTS = 11;
 
   bit    checking = 1'b0;
   bit    unknown [OUTPUTS];
   string names   [OUTPUTS] = '{"chop", "track", "reset", "trim", "half",
-                               "prbs_out", "chop_tag", "trim_busy", "trim_done", "trim_ok"};
+                               "prbs_out", "chop_tag", "trim_busy", "trim_done", "trim_ok",
+                               "live_tag"};
 
   always @(negedge clk) begin
     if (checking) begin
@@ -71,6 +74,7 @@ module reset_tb;
       if ($isunknown(trim_busy)) unknown[7] = 1'b1;
       if ($isunknown(trim_done)) unknown[8] = 1'b1;
       if ($isunknown(trim_ok))   unknown[9] = 1'b1;
+      if ($isunknown(live_tag))  unknown[10] = 1'b1;
     end
   end
 

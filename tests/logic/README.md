@@ -12,9 +12,9 @@ Table 1 gives the phases of one sample while en is high.
 | 8–18  | 0     | 0     | held                                  |
 | 19    | 0     | 1     | held                                  |
 
-en passes through a two-flop synchronizer. While it is low, chop, track and reset are parked at 0, 0 and 1. When it rises, the outputs stay parked until the next sample boundary, so the first sample after a wake has its full track phase. The first track edge comes at most 22 clocks after en rises.
+en passes through a two-flop synchronizer. While it is low, chop, track and reset are parked at 0, 0 and 1. When it rises, the sequencer counts 16 ticks (80 ns) and then waits for the next sample boundary, so the first track edge comes 19 to 38 clocks (90 to 190 ns) after en, and the first sample is taken on a driver that has reached its operating point. The count restarts whenever en falls.
 
-In normal operation chop is the PRBS bit of the sample, and prbs_out carries the same bit for a second cell. On the rising edge of valid the controller captures code, and chop_tag takes the chop bit that the sample was tracked with. chop_tag holds until the next valid.
+In normal operation chop is the PRBS bit of the sample, and prbs_out carries the same bit for a second cell. On the rising edge of valid the controller captures code, chop_tag takes the chop bit that the sample was tracked with, and live_tag is set when that sample had its whole track phase of 8 ticks. Both tags hold until the next valid. A code converted while en was low, during the wake count, or from a track phase cut short by en falling reads live_tag low, and the receiver discards it.
 
 ## 2. Trim
 
@@ -31,7 +31,7 @@ At t = ±15 the missing verify code is replaced by t with the search cell shifti
 
 ## 3. Cosimulation
 
-rtl/ocavo_ctl.v wraps the controller for ngspice d_cosim with one 21-bit input vector and one 15-bit output vector, because vlnggen reorders top-level ports. Its header holds the bit map. The d_cosim instance lists both vectors from the most significant bit down. The library is loaded as build/ctl/ocavo_ctl.so relative to the project top directory.
+rtl/ocavo_ctl.v wraps the controller for ngspice d_cosim with one 21-bit input vector and one 16-bit output vector, because vlnggen reorders top-level ports. Its header holds the bit map. The d_cosim instance lists both vectors from the most significant bit down. The library is loaded as build/ctl/ocavo_ctl.so relative to the project top directory.
 
 ## 4. Targets
 
@@ -68,7 +68,8 @@ Table 5 lists the cases. Every failure prints one line starting with FAIL and co
 | phases                | every sample has 20 ticks, track in ticks 0–7, reset in tick 19, chop moving only at tick 0  |
 | chop_tag              | equals the chop of the sample last captured, compared on the falling edge that reads valid   |
 | en low                | chop, track and reset parked for 500 clocks                                                  |
-| wake                  | en raised in each of the 20 ticks, outputs parked until a full first sample                  |
+| wake                  | en raised in each of the 20 ticks, outputs parked, first track 19 to 38 clocks after en      |
+| live_tag              | high exactly for a code whose sample was tracked for 8 ticks, and at least one short sample  |
 | named                 | raw ±0.24, ±0.26, ±0.70, +2.4, +2.99, +3.01, ±7.4 mV end trim_ok within ±b                   |
 | split                 | reversing_v 0.4 mV, raw −3.0 to +3.0 mV in 0.1 mV steps, trim_ok within ±(b + 0.4 mV)        |
 | sweep                 | 1501 dice over ±15 model trim steps (±7.77 mV at tt), each trim_ok within ±b                 |
@@ -84,7 +85,7 @@ Table 5 lists the cases. Every failure prints one line starting with FAIL and co
 
 ## 6. Lockstep test
 
-trim_search keeps each sum as a low byte, a pending carry and a high byte, and takes every decision from registered candidates, so that the controller meets 200 MHz at the slow corner. lockstep_tb checks that this changed nothing at the ports. It runs the controller beside controller_reference, which mk/logic.mk makes in build/logic by renaming rtl/controller.sv and its trim_search instance, so that it contains trim_search_reference, the previous trim search kept in tests/logic. Both get the same inputs, and all fifteen output bits are compared at every falling clock edge. The first 20 differences are printed as FAIL lines, and any difference ends the run with a non-zero exit.
+trim_search keeps each sum as a low byte, a pending carry and a high byte, and takes every decision from registered candidates, so that the controller meets 200 MHz at the slow corner. lockstep_tb checks that this changed nothing at the ports. It runs the controller beside controller_reference, which mk/logic.mk makes in build/logic by renaming rtl/controller.sv and its trim_search instance, so that it contains trim_search_reference, the previous trim search kept in tests/logic. Both get the same inputs, and all sixteen output bits are compared at every falling clock edge. The first 20 differences are printed as FAIL lines, and any difference ends the run with a non-zero exit.
 
 The stimulus comes from a fixed-seed xorshift generator over 6,000,000 clocks. trim_start and trim_load come at random times, while busy too. en drops for 1 to 300 clocks, some drops being aimed at the clocks around the last sample of a step, and rst_n is asserted a few times. Each trim draws one of the code modes in Table 6 and one of the valid modes in Table 7, and either can change at random times.
 
