@@ -28,10 +28,10 @@ include mk/datasheet.mk
 
 setup: build/.setup
 
-build/.setup: requirements.txt
+build/.setup: requirements.txt tools/check_tools.sh
+	@tools/check_tools.sh
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@command -v ngspice verilator iverilog signoff > /dev/null || { echo "missing ngspice, verilator, iverilog or signoff"; false; }
 	touch $@
 
 # -----------------------------------------------------------------------------

@@ -141,15 +141,21 @@ Table 3. Design runs
 
 ## 5. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the
-sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
-its sky130hd platform (for the controller's flow), Python 3 (packages in
-requirements.txt, which the make targets install) and the sign-off command
-`signoff`. KLayout draws the controller's picture. Sign-off is `signoff run`
-on each configuration in signoff/. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
-stands in signoff/pending, which lists what is not met or not built yet,
-with its reason.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog (iverilog
+and vvp), Magic, netgen, KLayout, Yosys, OpenROAD, Python 3 and the sign-off
+command `signoff`, with the sky130A kit under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME` with its sky130hd platform. signoff
+extracts the drawn amplifier with Magic and checks its LVS with netgen and its
+DRC with KLayout and Magic. KLayout also draws the controller's picture, and
+Yosys and OpenROAD run the controller's flow. The Python packages are listed
+in requirements.txt, which the make targets install. `make all` first looks
+for each tool on its own, and for the kit and the flow (tools/check_tools.sh),
+and stops with the name of whatever is missing.
+
+Sign-off is `signoff run` on each configuration in signoff/. Only a run whose
+last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending, which lists what is not met or not
+built yet, with its reason.
 
 ## 6. Sources
 
@@ -167,7 +173,7 @@ Table 4 lists the sources.
 | signoff/ | sign-off configurations of the macro and of the drawn amplifier, the copy of the locked limits and the pending list |
 | mk/ | make rules of the controller, the model, the flow, the crossed corners and the datasheet |
 | tests/ | tests of the measurements, the controller's benches and lockstep test (tests/logic), block test decks (tests/blocks), crossed-corner configuration (tests/crossed), planted faults (tests/faults), test inputs (tests/cases) |
-| tools/ | gm/ID tables (gmid.py), single-die runs (die.py), the mismatch record (mismatch.py), finger merging of the extraction (merge_fingers.py) and the datasheet (datasheet.py) |
+| tools/ | gm/ID tables (gmid.py), single-die runs (die.py), the mismatch record (mismatch.py), finger merging of the extraction (merge_fingers.py), the datasheet (datasheet.py) and the set-up check of the tools (check_tools.sh) |
 | doc/ | datasheet, design notes, design review, block notes, layout, model and flow notes, crossed corners, mismatch record, pictures |
 
 ## 7. Benches
