@@ -32,13 +32,15 @@ set num_threads=1
 * KLU also lets the operating point converge where the default solver fell
 * back to a transient one
 option klu
-save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) i(vdd)
+save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(inp) v(inn) i(vdd) i(vsrcp)
 tran 1n 3.55u 0 0.9n
 meas tran idd avg i(vdd) from=0.3u to=3.5u
 let idd_ma = -idd * 1000
 echo "idd_ma = $&idd_ma"
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
-wrdata function.txt v(track) v(chop) held x
+let pins = v(inp) - v(inn)
+let iinp = -i(vsrcp)
+wrdata function.txt v(track) v(chop) held x pins iinp
 .endc
 .end

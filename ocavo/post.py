@@ -71,11 +71,13 @@ def split(loop_gain):
 
 FUNCTION_START, FUNCTION_SAMPLES = 0.3e-6, 32
 READOUT_DELAY = 20e-9
+RESISTANCE_STEP = 0.5e-9
 
 
 def function(folder):
     vdd = supply(folder)
-    record = measure.read_wrdata(os.path.join(folder, "function.txt"), ["track", "chop", "held", "x"])
+    record = measure.read_wrdata(os.path.join(folder, "function.txt"),
+                                 ["track", "chop", "held", "x", "pins", "iinp"])
     instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=FUNCTION_START)
     if len(held) < FUNCTION_SAMPLES:
         raise MeasureError(f"{len(held)} held samples after {FUNCTION_START * 1e6:g} us, {FUNCTION_SAMPLES} needed")
@@ -86,6 +88,29 @@ def function(folder):
     emit("delay_ns", delay * 1e9)
     emit("offset_mv", offset / gain * 1e3)
     emit("error_mv", float(np.max(np.abs(residual))) / abs(gain) * 1e3)
+    emit("rin_ohm", input_resistance(record, FUNCTION_START))
+
+
+def input_resistance(record, start):
+    """Differential resistance at the pins (inp less inn over the current into
+    inp), from a straight-line fit over the record after start."""
+    time = record["time"]
+    if time[-1] - start < 1e-6:
+        raise MeasureError(f"{(time[-1] - start) * 1e6:.3g} us of record after {start * 1e6:g} us, 1 us needed")
+
+    # The simulator's steps crowd at the clock edges, where the pins carry the
+    # chopper's and the sampler's kicks, so the fit takes a uniform grid.
+    grid = np.arange(start, time[-1], RESISTANCE_STEP)
+    pins = np.interp(grid, time, record["pins"])
+    current = np.interp(grid, time, record["iinp"])
+    if np.ptp(pins) < 0.1:
+        raise MeasureError(f"the pins move by {np.ptp(pins) * 1e3:.3g} mV, too little to fit a resistance")
+
+    conductance, _ = np.polyfit(pins, current, 1)
+    if conductance <= 0:
+        raise MeasureError(f"the current into inp falls as inp less inn rises ({conductance:.3g} S), "
+                           "so the current's sign or the pins are swapped")
+    return 1 / conductance
 
 
 # ---------------------------------------------------------------------------

@@ -298,3 +298,90 @@ def test_trim_prints_the_gain_error_as_a_magnitude(tmp_path, capsys):
     post.trim(str(tmp_path))
     printed = figures(capsys)
     assert printed["gain_error_ppm"] == pytest.approx(abs(printed["gain_error"]) * 1e6, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# function and input resistance
+# ---------------------------------------------------------------------------
+
+TONE = 937.5e3
+SAMPLE = 100e-9
+
+
+def pin_record(resistance, kick=0.0, end=3.55e-6, swapped=False):
+    """Pins driven by the tone through 200 ohm a side, the current into inp
+    at the resistance given, a common-mode current, and a kick of the
+    current in the first 2 ns of each sample, where the time steps crowd."""
+    coarse = np.arange(0, end, 1e-9)
+    fine = (np.arange(0, end, SAMPLE)[:, None] + np.arange(0, 2e-9, 0.01e-9)[None, :]).ravel()
+    time = np.unique(np.concatenate([coarse, fine]))
+    x = 0.713 * np.sin(2 * np.pi * TONE * time)
+    pins = x * resistance / (resistance + 400)
+    kicked = (time % SAMPLE) < 2e-9
+    current = pins / resistance * (1 + kick * kicked) + 130e-6
+    return {"time": time, "x": x, "pins": pins, "iinp": -current if swapped else current}
+
+
+@pytest.mark.parametrize("resistance", [2800.0, 1400.0])
+def test_input_resistance_known_answer(resistance):
+    record = pin_record(resistance)
+    assert post.input_resistance(record, 0.3e-6) == pytest.approx(resistance, rel=1e-3)
+
+
+def test_input_resistance_weighs_time_not_steps():
+    # the kick triples the conductance for 2% of the time, where the steps
+    # are a hundred times denser
+    record = pin_record(2800.0, kick=3.0)
+    assert post.input_resistance(record, 0.3e-6) == pytest.approx(2800 / 1.06, rel=0.01)
+
+
+def test_input_resistance_swapped_sign_fails():
+    with pytest.raises(MeasureError):
+        post.input_resistance(pin_record(2800.0, swapped=True), 0.3e-6)
+
+
+def test_input_resistance_needs_a_moving_input_and_a_record():
+    record = pin_record(2800.0)
+    record["pins"] = np.zeros_like(record["pins"])
+    with pytest.raises(MeasureError):
+        post.input_resistance(record, 0.3e-6)
+    with pytest.raises(MeasureError):
+        post.input_resistance(pin_record(2800.0, end=1.0e-6), 0.3e-6)
+
+
+def function_record(folder, gain=0.94, resistance=2800.0, delay=2.5e-9, columns=6):
+    """Whole function record: track high for the first 40 ns of each 100 ns
+    sample, chop from a fixed-seed bit each sample, the held sample from each
+    falling track edge on, and the pins and current of pin_record."""
+    record = pin_record(resistance)
+    time = record["time"]
+    index = np.floor(time / SAMPLE).astype(int)
+    bits = np.random.default_rng(3).integers(0, 2, index.max() + 1)
+    track = VDD * np.clip((40.5e-9 - time % SAMPLE) / 1e-9, 0, 1)
+    chop = VDD * bits[index]
+    held = np.zeros_like(time)
+    for k in range(index.max() + 1):
+        instant = k * SAMPLE + 40e-9
+        sign = -1.0 if bits[k] else 1.0
+        value = gain * sign * 0.713 * np.sin(2 * np.pi * TONE * (instant - delay)) + 0.2e-3
+        held[time >= instant] = value
+    order = [track, chop, held, record["x"], record["pins"], record["iinp"]]
+    write_columns(folder / "function.txt", time, order[:columns])
+
+
+def test_function_prints_gain_and_input_resistance(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    function_record(tmp_path)
+    post.function(str(tmp_path))
+    printed = figures(capsys)
+    assert printed["gain"] == pytest.approx(0.94, rel=1e-3)
+    assert printed["delay_ns"] == pytest.approx(2.5, abs=0.1)
+    assert printed["offset_mv"] == pytest.approx(0.2 / 0.94, abs=0.01)
+    assert printed["rin_ohm"] == pytest.approx(2800, rel=1e-3)
+
+
+def test_function_record_without_the_pins_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    function_record(tmp_path, columns=4)
+    with pytest.raises(MeasureError):
+        post.function(str(tmp_path))
