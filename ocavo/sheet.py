@@ -14,6 +14,8 @@ import subprocess
 import tomllib
 from dataclasses import dataclass, field
 
+from ocavo.flow_figures import FlowReportError, corner_slack
+
 
 class SheetError(Exception):
     """A run file or row that the datasheet needs is missing or unreadable."""
@@ -352,3 +354,65 @@ def same_cells(first, second):
 def extracted_cells(path):
     """Cells that a run's cells.spice holds as extractions, from its headers."""
     return re.findall(r"^\*\s+(\w+), extracted\b", read_text(path), re.MULTILINE)
+
+
+# ---------------------------------------------------------------------------
+# where a figure was judged
+# ---------------------------------------------------------------------------
+
+def corner_name(process, temperature, vdd):
+    """A condition named in the pattern of the run's corners (tt_m40C_1v80)."""
+    sign = "m" if temperature < 0 else ""
+    return f"{process}_{sign}{abs(temperature):g}C_{vdd:.2f}".replace(".", "v")
+
+
+def worst_temperature(by_temperature, worst, what):
+    """The temperature whose figure is the row's worst, magnitudes compared."""
+    if not by_temperature:
+        raise SheetError(f"{what}: no figure at any temperature")
+    temperature = max(by_temperature, key=lambda key: abs(by_temperature[key]))
+    found = abs(by_temperature[temperature])
+    if abs(found - abs(worst)) > 1e-6 + 1e-4 * abs(worst):
+        raise SheetError(f"{what}: the largest figure over temperature is {found:.6g}, the run's worst {worst:.6g}")
+    return temperature
+
+
+def deck_temperatures(text):
+    """Temperatures that a deck sets after its operating point."""
+    found = [float(value) for value in re.findall(r"^\s*option\s+temp\s*=\s*(-?[\d.]+)\s*$", text, re.MULTILINE)]
+    for values in re.findall(r"^\s*foreach\s+temperature\s+(.+)$", text, re.MULTILINE):
+        found += [float(value) for value in values.split()]
+    return set(found)
+
+
+LIBERTY_CORNER = re.compile(r"^corner (\S+) \S*?__(\w+)\.lib\s*$", re.MULTILINE)
+
+
+def flow_worst_corners(reports):
+    """Liberty corner and slack of the worst setup and of the worst hold
+    path, from the flow's slack logs, one a corner."""
+    found = []
+    for source, text in reports:
+        names = LIBERTY_CORNER.findall(text)
+        if len(names) != 1:
+            raise SheetError(f"{source}: expected one corner line naming its Liberty file, found {len(names)}")
+        try:
+            _, setup, hold = corner_slack(text, source)
+        except FlowReportError as error:
+            raise SheetError(str(error)) from error
+        found.append((names[0][1], setup, hold))
+    if len(found) < 2:
+        raise SheetError(f"{len(found)} slack logs, expected the slow and the fast corner")
+    setup = min(found, key=lambda item: item[1])
+    hold = min(found, key=lambda item: item[2])
+    return {"setup": (setup[0], setup[1]), "hold": (hold[0], hold[2])}
+
+
+def cell_views(path):
+    """Cells that a run's cells.spice holds extracted and as schematics."""
+    text = read_text(path)
+    extracted = extracted_cells(path)
+    cells = [name for name in re.findall(r"^\*\s+(\w+)\s*$", text, re.MULTILINE) if name not in extracted]
+    if not cells and not extracted:
+        raise SheetError(f"{path}: no cell headers")
+    return extracted, cells

@@ -333,3 +333,204 @@ def test_table_with_a_blank_cell_fails():
     with pytest.raises(SheetError):
         datasheet.table("Table 1. Test", ["Quantity", "Value"], [["gain", ""]])
     assert datasheet.where_words("tt_27C_1v80 sample 5") == "sample 5, tt_27C_1v80"
+
+
+# ---------------------------------------------------------------------------
+# where a row was judged
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("process, temperature, vdd, name", [
+    ("tt", 27, 1.8, "tt_27C_1v80"),
+    ("tt", -40, 1.8, "tt_m40C_1v80"),
+    ("ss", 85, 1.71, "ss_85C_1v71"),
+])
+def test_corner_names(process, temperature, vdd, name):
+    assert sheet.corner_name(process, temperature, vdd) == name
+
+
+@pytest.mark.parametrize("figures, temperature", [
+    ({27: 0.02, -40: -0.19, 85: 0.11}, -40),
+    ({27: 0.02, -40: 0.11, 85: -0.19}, 85),
+])
+def test_worst_temperature_in_either_order(figures, temperature):
+    assert sheet.worst_temperature(figures, 0.19, "d") == temperature
+
+
+def test_worst_temperature_that_is_not_the_run_fails():
+    with pytest.raises(SheetError):
+        sheet.worst_temperature({27: 0.02, -40: 0.11}, 0.19, "d")
+    with pytest.raises(SheetError):
+        sheet.worst_temperature({}, 0.19, "d")
+
+
+def test_deck_temperatures():
+    deck = "option klu\n  option temp=-40\ntran 1n 2u\noption temp = 85\n"
+    assert sheet.deck_temperatures(deck) == {-40.0, 85.0}
+    assert sheet.deck_temperatures("foreach temperature -40 27 85\n") == {-40.0, 27.0, 85.0}
+    assert sheet.deck_temperatures(".temp 27\n") == set()
+
+
+def slack_log(name, liberty, setup, hold):
+    return (f"corner {name} sky130_fd_sc_hd__{liberty}.lib\n"
+            f"worst slack max {setup:.4f}\nworst slack min {hold:.4f}\n")
+
+
+@pytest.mark.parametrize("slow, fast, setup, hold", [
+    ((0.3722, 1.9), (2.8, 0.15), ("ss_100C_1v60", 0.3722), ("ff_n40C_1v95", 0.15)),
+    ((2.8, 0.15), (0.3722, 1.9), ("ff_n40C_1v95", 0.3722), ("ss_100C_1v60", 0.15)),
+])
+def test_flow_worst_corners_in_either_order(slow, fast, setup, hold):
+    reports = [("slow.log", slack_log("slow", "ss_100C_1v60", *slow)),
+               ("fast.log", slack_log("fast", "ff_n40C_1v95", *fast))]
+    found = sheet.flow_worst_corners(reports)
+    assert found["setup"] == setup
+    assert found["hold"] == hold
+    assert sheet.flow_worst_corners(reports[::-1]) == found
+
+
+@pytest.mark.parametrize("reports", [
+    [("slow.log", slack_log("slow", "ss_100C_1v60", 0.4, 0.2))],
+    [("slow.log", slack_log("slow", "ss_100C_1v60", 0.4, 0.2)),
+     ("fast.log", slack_log("fast", "ff_n40C_1v95", 0.4, 0.2).replace(".lib", ""))],
+    [("slow.log", slack_log("slow", "ss_100C_1v60", 0.4, 0.2)),
+     ("fast.log", slack_log("fast", "ff_n40C_1v95", 0.4, 0.2).replace("worst slack min", "worst slak min"))],
+])
+def test_flow_logs_missing_or_garbled_fail(reports):
+    with pytest.raises(SheetError):
+        sheet.flow_worst_corners(reports)
+
+
+def test_cell_views(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench function\n* amplifier, extracted by the project\n* amplifier\n"
+                    ".subckt amplifier a\n.ends\n* bias\n.subckt bias a\n.ends\n* sampler\n.subckt sampler a\n.ends\n")
+    assert sheet.cell_views(path) == (["amplifier"], ["bias", "sampler"])
+    path.write_text("* The cells of bench function\n.subckt x a\n.ends\n")
+    with pytest.raises(SheetError):
+        sheet.cell_views(path)
+
+
+# ---------------------------------------------------------------------------
+# generator on a hand-made run folder
+# ---------------------------------------------------------------------------
+
+RUN = CASES / "run"
+CORNERS = {
+    "tt_27C_1v80": {"process": "tt", "vdd": 1.8, "temp": 27},
+    "ss_m40C_1v71": {"process": "ss", "vdd": 1.71, "temp": -40},
+    "ss_85C_1v71": {"process": "ss", "vdd": 1.71, "temp": 85},
+    "ff_85C_1v89": {"process": "ff", "vdd": 1.89, "temp": 85},
+}
+
+
+def load_generator():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("datasheet", pathlib.Path(__file__).parents[1] / "tools" / "datasheet.py")
+    datasheet = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(datasheet)
+    return datasheet
+
+
+@pytest.fixture(scope="module")
+def datasheet():
+    return load_generator()
+
+
+def case_run(datasheet, spec=RUN):
+    """A Run of the generator on the hand-made folders, without a sign-off report."""
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.root, run.spec, run.flow = str(spec), str(spec), str(spec / "flow")
+    run.corners = CORNERS
+    run.uncornered = {"logic": "the controller's benches simulate no analog corner"}
+    run.commit, run.date, run.command = "0000000", "2026-12-20 16:00 UTC", "signoff run signoff/ocavo_drive.toml"
+    return run
+
+
+def judged(datasheet, run, figure, where, worst):
+    row = sheet.SpecRow(figure.replace(".", "_"), figure, figure, "", False)
+    line = sheet.TableRow(figure, "", None, None, worst, "", where, worst, worst, "met")
+    return datasheet.judged_where(run, row, line)
+
+
+@pytest.mark.parametrize("figure, where, worst, expected", [
+    ("settle.error_mv", "ss_m40C_1v71", 0.521, "ss_m40C_1v71"),
+    ("trim.offset_27_mv", "tt_27C_1v80 sample 5", 0.389, "sample 5, tt_27C_1v80"),
+    ("trim.offset_m40_mv", "tt_27C_1v80 sample 5", 0.405, "sample 5, tt_m40C_1v80"),
+    ("trim.offset_85_mv", "tt_27C_1v80 sample 5", 0.2, "sample 5, tt_85C_1v80"),
+    ("trim.d_mv", "tt_27C_1v80 sample 5", 0.195, "sample 5, tt_m40C_1v80"),
+    ("trimstep.drift_pct", "tt_27C_1v80", 2.4, "tt_85C_1v80"),
+    ("flow.setup_slack_ns", "tt_27C_1v80", 0.3722, "ss_100C_1v60 (flow Liberty)"),
+    ("flow.hold_slack_ns", "tt_27C_1v80", 0.15, "ff_n40C_1v95 (flow Liberty)"),
+    ("logic.failures", "tt_27C_1v80", 0.0, "no corner"),
+])
+def test_rows_name_where_they_were_judged(datasheet, figure, where, worst, expected):
+    assert judged(datasheet, case_run(datasheet), figure, where, worst) == expected
+
+
+@pytest.mark.parametrize("figure, worst", [
+    ("trim.offset_m40_mv", 0.5),            # not the figure the folder printed
+    ("flow.setup_slack_ns", 0.15),          # the hold slack, not the setup slack
+])
+def test_a_where_that_does_not_match_the_run_fails(datasheet, figure, worst):
+    with pytest.raises(SheetError, match="largest figure|slack logs"):
+        judged(datasheet, case_run(datasheet), figure, "tt_27C_1v80 sample 5", worst)
+
+
+def copy_run(tmp_path):
+    import shutil
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    return copy
+
+
+def test_a_deck_without_the_temperature_fails(datasheet, tmp_path):
+    copy = copy_run(tmp_path)
+    (copy / "trim" / "tt_27C_1v80_sample_5" / "run.sp").write_text("option temp=85\n")
+    with pytest.raises(SheetError, match="no temperature of -40"):
+        judged(datasheet, case_run(datasheet, copy), "trim.offset_m40_mv", "tt_27C_1v80 sample 5", 0.405)
+
+
+def test_missing_slack_log_fails(datasheet, tmp_path):
+    copy = copy_run(tmp_path)
+    (copy / "flow" / "fast.log").unlink()
+    with pytest.raises(SheetError, match="1 slack logs"):
+        judged(datasheet, case_run(datasheet, copy), "flow.hold_slack_ns", "tt_27C_1v80", 0.15)
+
+
+def test_corner_table_known_answers(datasheet):
+    rows = datasheet.corner_table(case_run(datasheet))
+    assert [row[:2] for row in rows] == [
+        ["Gain, input to held voltage", "function (gain)"],
+        ["Differential input resistance (ohm)", "function (rin_ohm)"],
+        ["Noise at dacp less dacn, track phase, .noise estimate (uV rms)", "model (plate_noise_estimate_uv)"],
+        ["Noise of a held sample, .noise estimate (uV rms)", "model (held_noise_estimate_uv)"],
+    ]
+    assert {row[2] for row in rows} == {"extracted amplifier, schematic bias, chopper, cmfb and sampler"}
+    assert rows[0][3:] == ["0.9400", "0.9600", "0.9500", "0.9200"]
+    assert rows[1][3:] == ["2800", "3300", "3350", "2350"]
+    assert rows[2][3:] == ["330", "300", "360", "350"]
+    assert rows[3][3:] == ["320", "290", "350", "340"]
+    lines = datasheet.corner_section(case_run(datasheet))
+    assert any("estimate" in line for line in lines)
+
+
+@pytest.mark.parametrize("path, old, new", [
+    ("function/ss_85C_1v71/post.log", "rin_ohm = 3350\n", ""),                   # run of an older deck
+    ("model/ff_85C_1v89/run.log", "held_noise_estimate_uv = 340", "held_noise_estimate_uv = nan"),
+    ("function/tt_27C_1v80/cells.spice", "* amplifier, extracted by the project\n", ""),
+])
+def test_corner_table_missing_or_garbled_fails(datasheet, tmp_path, path, old, new):
+    copy = copy_run(tmp_path)
+    text = (copy / path).read_text()
+    assert old in text
+    (copy / path).write_text(text.replace(old, new))
+    with pytest.raises(SheetError, match="rin_ohm|held_noise|different cells"):
+        datasheet.corner_table(case_run(datasheet, copy))
+
+
+def test_corner_table_without_a_folder_fails(datasheet, tmp_path):
+    import shutil
+    copy = copy_run(tmp_path)
+    shutil.rmtree(copy / "model" / "ss_m40C_1v71")
+    with pytest.raises(SheetError, match="no run folder"):
+        datasheet.corner_table(case_run(datasheet, copy))

@@ -2,8 +2,9 @@
 # ---------------------------------------------------------------------------
 # datasheet.py  Datasheet and curves from a whole sign-off run
 # ---------------------------------------------------------------------------
-"""python3 tools/datasheet.py [--root RUN_ROOT] [--noise DIR] [--out doc/datasheet.rst]"""
+"""python3 tools/datasheet.py [--root RUN_ROOT] [--out doc/datasheet.rst]"""
 import argparse
+import glob
 import os
 import re
 import sys
@@ -25,7 +26,6 @@ from ocavo.sheet import SheetError  # noqa: E402
 
 CONFIG = "signoff/ocavo_drive.toml"
 TYPICAL = "tt_27C_1v80"
-NOISE_RUN = "build/noise/spec/noise/" + TYPICAL
 GENERATOR = "tools/datasheet.py"
 
 # top-cell ports, in the order of the subcircuit line
@@ -129,6 +129,8 @@ class Run:
         self.config_path = config
         self.name = os.path.splitext(os.path.basename(config))[0]
         self.folder = os.path.join(root, "build", "signoff", self.name)
+        self.spec = os.path.join(self.folder, "spec")
+        self.flow = os.path.join(root, "build", "flow", "sta")
         self.report = sheet.read_report(os.path.join(self.folder, "report.json"))
         self.date = sheet.run_date(os.path.join(self.folder, "report.json"))
         self.commit = sheet.run_commit(root, self.report)
@@ -138,6 +140,8 @@ class Run:
         self.rows = sheet.spec_rows(self.config)
         self.paired = sheet.match_rows(self.table, self.rows)
         self.corners = {corner["name"]: corner for corner in self.config["corner"]}
+        self.uncornered = {bench["name"]: bench["no_corners"] for bench in self.config["bench"]
+                           if bench.get("no_corners")}
         if TYPICAL not in self.corners:
             raise SheetError(f"the run has no corner {TYPICAL}")
         self.verdict = self.report["verdict"]
@@ -171,7 +175,7 @@ class Run:
         raise SheetError(f"values.csv has no value of row {name} at {where}")
 
     def bench_folder(self, bench, where):
-        path = os.path.join(self.folder, "spec", bench, where.replace(" sample ", "_sample_"))
+        path = os.path.join(self.spec, bench, where.replace(" sample ", "_sample_"))
         if not os.path.isdir(path):
             raise SheetError(f"no run folder {path}")
         return path
@@ -208,6 +212,71 @@ def where_words(where):
     if match:
         return f"sample {match.group(2)}, {match.group(1)}"
     return where
+
+
+# ---------------------------------------------------------------------------
+# where a row was judged
+# ---------------------------------------------------------------------------
+
+# Figures that the trim and trim-step testbenches take at another
+# temperature than their corner's, at the corner's process and supply. Each
+# gives its figure at every temperature from those that the run printed.
+RETEMPERED = {
+    "trim.offset_m40_mv": lambda figures: {-40: figures["offset_m40_mv"]},
+    "trim.offset_85_mv": lambda figures: {85: figures["offset_85_mv"]},
+    "trim.d_mv": lambda figures: {27: figures["d_27_mv"], -40: figures["d_m40_mv"], 85: figures["d_85_mv"]},
+    "trimstep.drift_pct": lambda figures: step_drift_by_temperature(figures),
+}
+RETEMPERED_FIGURES = {
+    "trim.offset_m40_mv": ["offset_m40_mv"],
+    "trim.offset_85_mv": ["offset_85_mv"],
+    "trim.d_mv": ["d_27_mv", "d_m40_mv", "d_85_mv"],
+    "trimstep.drift_pct": [f"step_{code}_{label}_mv" for code in post.STEP_CODES
+                           for label in ("27",) + post.STEP_TEMPERATURES],
+}
+FLOW_SLACK = {"flow.setup_slack_ns": "setup", "flow.hold_slack_ns": "hold"}
+
+
+def step_drift_by_temperature(figures):
+    drift = {}
+    for label in post.STEP_TEMPERATURES:
+        temperature = -float(label[1:]) if label.startswith("m") else float(label)
+        drift[temperature] = max(abs(figures[f"step_{code}_{label}_mv"] / figures[f"step_{code}_27_mv"] - 1) * 100
+                                 for code in post.STEP_CODES)
+    return drift
+
+
+def judged_where(run, row, line):
+    """Where a row's worst figure was judged: the corner or sample that the
+    run files it under, or the condition that its testbench really ran."""
+    bench = row.figure.split(".")[0]
+    if row.figure in FLOW_SLACK:
+        return flow_corner(run, row, line)
+    if bench in run.uncornered:
+        return "no corner"
+    if row.figure not in RETEMPERED:
+        return where_words(line.where)
+
+    folder = run.bench_folder(bench, line.where)
+    figures = sheet.read_figures(folder, RETEMPERED_FIGURES[row.figure])
+    temperature = sheet.worst_temperature(RETEMPERED[row.figure](figures), line.worst, f"row {row.name}")
+    corner = run.corners[line.where.split(" sample ")[0]]
+    if temperature != float(corner["temp"]):
+        deck = sheet.read_text(os.path.join(folder, "run.sp"))
+        if temperature not in sheet.deck_temperatures(deck):
+            raise SheetError(f"row {row.name}: the deck in {folder} sets no temperature of {temperature:g} C")
+    words = sheet.corner_name(corner["process"], temperature, float(corner["vdd"]))
+    sample = re.fullmatch(r"\S+ sample (\d+)", line.where)
+    return f"sample {sample.group(1)}, {words}" if sample else words
+
+
+def flow_corner(run, row, line):
+    """The Liberty corner of the flow's worst setup or hold path."""
+    reports = [(path, sheet.read_text(path)) for path in sorted(glob.glob(os.path.join(run.flow, "*.log")))]
+    corner, slack = sheet.flow_worst_corners(reports)[FLOW_SLACK[row.figure]]
+    if line.worst is None or abs(slack - line.worst) > 5e-4:
+        raise SheetError(f"row {row.name}: the slack logs in {run.flow} give {slack:.4f} ns, the run {line.worst}")
+    return f"{corner} (flow Liberty)"
 
 
 # ---------------------------------------------------------------------------
@@ -326,7 +395,7 @@ def characteristic_rows(run, rows, extracted):
             view = "none"
         else:
             worst = number(line.worst)
-            where = where_words(line.where) if line.where else "every corner"
+            where = judged_where(run, row, line) if line.where else "every corner"
             if line.least is None or line.greatest is None:
                 raise SheetError(f"row {row.name} has a worst figure but no range")
             spread = f"{number(line.least)} to {number(line.greatest)}"
@@ -358,8 +427,12 @@ def characteristics(run):
         f"Every figure in this section comes from the whole sign-off run of {run.label()},",
         f"whose verdict was {run.verdict}. Worst is the figure nearest its limit over every",
         "corner and mismatch sample that the row names, and Where is the corner or sample",
-        "that gave it. A row whose bench is not built yet is listed as not measured, with",
-        "its status.",
+        "that gave it. The trim testbenches reload the code at -40 and 85 C at the process",
+        "and supply of their corner, and their rows name that condition in the pattern of",
+        "the corners (tt_m40C_1v80). The flow rows name the Liberty corner at which the",
+        "flow timed the worst path, and the rows that no analog corner applies to read no",
+        "corner. A row whose bench is not built yet is listed as not measured, with its",
+        "status.",
         "",
         "The View column gives what each row's values come from. In the run folders",
         f"the {' and '.join(extracted)} netlist is the one extracted from the drawn layout",
@@ -391,7 +464,7 @@ def characteristics(run):
 
 
 # ---------------------------------------------------------------------------
-# timing, trim, noise
+# timing, trim, gain and noise
 # ---------------------------------------------------------------------------
 
 def timing(run, wake):
@@ -525,35 +598,70 @@ def read_mismatch(root):
             "label": f"``{run.group(1)}`` on the {view} (recorded in commit {commit})"}
 
 
-def noise_section(run, noise_folder):
-    figures = sheet.read_figures(noise_folder, ["noise_uv"], logs=("run.log",))
-    same = sheet.same_cells(os.path.join(noise_folder, "cells.spice"),
-                            os.path.join(run.bench_folder("settle", TYPICAL), "cells.spice"))
-    if not same:
-        raise SheetError(f"{noise_folder} simulated other cells than the sign-off run")
-    settle_row = run.row_by_figure("settle.error_mv")[0]
-    view = run.view(run.row_values(settle_row.name)[:1], noise_folder)
-    date = sheet.run_date(os.path.join(noise_folder, "run.log"))
-    lines = heading("7. Noise")
+# quantity, testbench, printed figure, format
+CORNER_FIGURES = [
+    ("Gain, input to held voltage", "function", "gain", "{:.4f}"),
+    ("Differential input resistance (ohm)", "function", "rin_ohm", "{:.0f}"),
+    ("Noise at dacp less dacn, track phase, .noise estimate (uV rms)", "model", "plate_noise_estimate_uv", "{:.0f}"),
+    ("Noise of a held sample, .noise estimate (uV rms)", "model", "held_noise_estimate_uv", "{:.0f}"),
+]
+
+
+def and_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def cells_view(folder):
+    """What a run folder's transistor runs simulate, from its cells.spice."""
+    extracted, schematic = sheet.cell_views(os.path.join(folder, "cells.spice"))
+    words = []
+    if extracted:
+        words.append(f"extracted {and_list(extracted)}")
+    if schematic:
+        words.append(f"schematic {and_list(schematic)}")
+    return ", ".join(words)
+
+
+def corner_table(run):
+    """Each corner's figures of CORNER_FIGURES, with the view of their runs."""
+    rows = []
+    for quantity, bench, name, form in CORNER_FIGURES:
+        cells, views = [], set()
+        for corner in run.corners:
+            folder = run.bench_folder(bench, corner)
+            cells.append(form.format(sheet.read_figures(folder, [name])[name]))
+            views.add(cells_view(folder))
+        if len(views) != 1:
+            raise SheetError(f"the {bench} runs simulated different cells at different corners: {sorted(views)}")
+        rows.append([quantity, f"{bench} ({name})", views.pop()] + cells)
+    return rows
+
+
+def corner_section(run):
+    lines = heading("7. Gain, input resistance and noise")
     lines += [
-        "ngspice has no periodic noise analysis and its devices are silent in a transient,",
-        "so the sampled noise is an estimate from a closed-loop .noise analysis in the",
-        "track phase. The output noise at the DAC-side plates is integrated from 1 kHz to",
-        "10 GHz, so it includes the track switches' kT/C but not that of the",
-        "comparator-side switches. The run is the typical corner of the design run",
-        "``make noise``, which is not part of the sign-off. Its cell netlists are checked",
-        "to be those of the sign-off run's typical corner.",
+        "Table 11 gives the gain, the input resistance and the noise at every corner of the",
+        f"run ({run.label()}).",
+        "The function testbench fits the gain from the input to the held voltage over 32",
+        "held samples of its -1 dBFS tone. Over the same record it fits the current into",
+        "inp against inp less inn, which gives the differential resistance at the pins.",
+        "The source sees it through the input resistors, the chopper and the summing",
+        "nodes, so it holds the chopper's switches and is measured, not computed from the",
+        "resistors.",
         "",
-        "Table 11 gives the estimate.",
+        "ngspice has no periodic noise analysis and its devices are silent in a transient,",
+        "so the noise figures are estimates. The model testbench runs a closed-loop .noise",
+        "analysis in the track phase and integrates the output noise at the DAC-side plates",
+        "from 1 kHz to 10 GHz, which holds the track switches' kT/C. The held-sample",
+        "estimate takes that noise through the hold gain and adds the kT/C of the",
+        "comparator-side switches on 1 pF.",
+        "",
+        "The View column names what each testbench's transistor runs simulate, read from",
+        "the cells of its run folders.",
         "",
     ]
-    lines += table("Table 11. Sampled noise, .noise estimate", ["Quantity", "Value"], [
-        ["Noise at dacp less dacn, track phase", f"{figures['noise_uv']:.0f} uV rms"],
-        ["Corner", TYPICAL],
-        ["Run", f"``signoff sim {run.config_path} noise --corner {TYPICAL}``, {date}"],
-        ["Cells", f"the same netlists as the sign-off run of commit {run.commit}"],
-        ["View", view],
-    ])
+    lines += table("Table 11. Gain, input resistance and noise at each corner",
+                   ["Quantity", "Testbench (figure)", "View"] + list(run.corners), corner_table(run))
     return lines
 
 
@@ -819,7 +927,7 @@ def build(args):
     lines += characteristics(run)
     lines += timing(run, wake)
     lines += trim_section(run, gains, mismatch, computed)
-    lines += noise_section(run, args.noise)
+    lines += corner_section(run)
     lines += curves_section(run, wake, mismatch, computed, args.figures, relative)
     lines += layout_section(run, doc_folder)
     text = "\n".join(rewrap(lines)) + "\n"
@@ -832,7 +940,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=ROOT, help="root of the sign-off run (default: the project)")
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--noise", default=os.path.join(ROOT, NOISE_RUN), help="run folder of the noise bench")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.rst"))
     parser.add_argument("--figures", default=os.path.join(ROOT, "doc", "datasheet"))
     args = parser.parse_args()

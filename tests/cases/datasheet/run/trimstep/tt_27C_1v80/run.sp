@@ -1,0 +1,3 @@
+* trimstep  Output offset against forced trim codes over temperature
+foreach temperature -40 27 85
+end
