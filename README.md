@@ -136,7 +136,7 @@ Table 3. Design runs
 | `make model` | the model bench at tt (MODEL_CORNER for another corner), which writes model/tt.params for the controller's bench | doc/notes_model.rst, model/tt.params, generated |
 | `make flow` | the controller through the stock OpenROAD flow, then its slack and violation figures (also run by the sign-off's flow bench) | doc/notes_flow.rst |
 | `make flow-picture` | the routed controller's picture from the flow's GDS | doc/controller_layout.png |
-| `make datasheet` | the datasheet and its curves from the last whole `signoff run` (RUN_ROOT names another tree that ran it), with a .noise run at tt if none is found | doc/datasheet.rst, doc/datasheet/, generated |
+| `make datasheet` | the datasheet and its curves from the last whole `signoff run` (RUN_ROOT names another tree that ran it) | doc/datasheet.rst, doc/datasheet/, generated |
 | `make gmid` | gm/ID tables that sized the devices, in build/gmid | |
 
 ## 5. Tools
