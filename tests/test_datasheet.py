@@ -534,3 +534,10 @@ def test_corner_table_without_a_folder_fails(datasheet, tmp_path):
     shutil.rmtree(copy / "model" / "ss_m40C_1v71")
     with pytest.raises(SheetError, match="no run folder"):
         datasheet.corner_table(case_run(datasheet, copy))
+
+
+def test_step_drift_names_the_colder_end_when_it_is_worse(datasheet, tmp_path):
+    copy = copy_run(tmp_path)
+    log = copy / "trimstep" / "tt_27C_1v80" / "run.log"
+    log.write_text(log.read_text().replace("_m40_mv = 0.5100", "_m40_mv = 0.4850"))
+    assert judged(datasheet, case_run(datasheet, copy), "trimstep.drift_pct", "tt_27C_1v80", 3.0) == "tt_m40C_1v80"

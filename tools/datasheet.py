@@ -218,32 +218,31 @@ def where_words(where):
 # where a row was judged
 # ---------------------------------------------------------------------------
 
-# Figures that the trim and trim-step testbenches take at another
-# temperature than their corner's, at the corner's process and supply. Each
-# gives its figure at every temperature from those that the run printed.
-RETEMPERED = {
-    "trim.offset_m40_mv": lambda figures: {-40: figures["offset_m40_mv"]},
-    "trim.offset_85_mv": lambda figures: {85: figures["offset_85_mv"]},
-    "trim.d_mv": lambda figures: {27: figures["d_27_mv"], -40: figures["d_m40_mv"], 85: figures["d_85_mv"]},
-    "trimstep.drift_pct": lambda figures: step_drift_by_temperature(figures),
+# Trim figures taken at another temperature than their corner's, at the
+# corner's process and supply, with the figure printed at each temperature.
+TRIM_TEMPERATURES = {
+    "trim.offset_m40_mv": {-40: "offset_m40_mv"},
+    "trim.offset_85_mv": {85: "offset_85_mv"},
+    "trim.d_mv": {27: "d_27_mv", -40: "d_m40_mv", 85: "d_85_mv"},
 }
-RETEMPERED_FIGURES = {
-    "trim.offset_m40_mv": ["offset_m40_mv"],
-    "trim.offset_85_mv": ["offset_85_mv"],
-    "trim.d_mv": ["d_27_mv", "d_m40_mv", "d_85_mv"],
-    "trimstep.drift_pct": [f"step_{code}_{label}_mv" for code in post.STEP_CODES
-                           for label in ("27",) + post.STEP_TEMPERATURES],
-}
+STEP_DRIFT = "trimstep.drift_pct"
 FLOW_SLACK = {"flow.setup_slack_ns": "setup", "flow.hold_slack_ns": "hold"}
 
 
-def step_drift_by_temperature(figures):
-    drift = {}
-    for label in post.STEP_TEMPERATURES:
-        temperature = -float(label[1:]) if label.startswith("m") else float(label)
-        drift[temperature] = max(abs(figures[f"step_{code}_{label}_mv"] / figures[f"step_{code}_27_mv"] - 1) * 100
-                                 for code in post.STEP_CODES)
-    return drift
+def by_temperature(folder, figure):
+    """A trim figure at each temperature at which its testbench judged it."""
+    if figure == STEP_DRIFT:
+        labels = ("27",) + post.STEP_TEMPERATURES
+        steps = sheet.read_figures(folder, [f"step_{code}_{label}_mv" for code in post.STEP_CODES for label in labels])
+        drift = {}
+        for label in post.STEP_TEMPERATURES:
+            temperature = -float(label[1:]) if label.startswith("m") else float(label)
+            drift[temperature] = max(abs(steps[f"step_{code}_{label}_mv"] / steps[f"step_{code}_27_mv"] - 1) * 100
+                                     for code in post.STEP_CODES)
+        return drift
+    names = TRIM_TEMPERATURES[figure]
+    printed = sheet.read_figures(folder, list(names.values()))
+    return {temperature: printed[name] for temperature, name in names.items()}
 
 
 def judged_where(run, row, line):
@@ -254,12 +253,11 @@ def judged_where(run, row, line):
         return flow_corner(run, row, line)
     if bench in run.uncornered:
         return "no corner"
-    if row.figure not in RETEMPERED:
+    if row.figure not in TRIM_TEMPERATURES and row.figure != STEP_DRIFT:
         return where_words(line.where)
 
     folder = run.bench_folder(bench, line.where)
-    figures = sheet.read_figures(folder, RETEMPERED_FIGURES[row.figure])
-    temperature = sheet.worst_temperature(RETEMPERED[row.figure](figures), line.worst, f"row {row.name}")
+    temperature = sheet.worst_temperature(by_temperature(folder, row.figure), line.worst, f"row {row.name}")
     corner = run.corners[line.where.split(" sample ")[0]]
     if temperature != float(corner["temp"]):
         deck = sheet.read_text(os.path.join(folder, "run.sp"))
@@ -427,9 +425,9 @@ def characteristics(run):
         f"Every figure in this section comes from the whole sign-off run of {run.label()},",
         f"whose verdict was {run.verdict}. Worst is the figure nearest its limit over every",
         "corner and mismatch sample that the row names, and Where is the corner or sample",
-        "that gave it. The trim testbenches reload the code at -40 and 85 C at the process",
-        "and supply of their corner, and their rows name that condition in the pattern of",
-        "the corners (tt_m40C_1v80). The flow rows name the Liberty corner at which the",
+        "that gave it. The trim and trim-step testbenches also run at -40 and 85 C at the",
+        "process and supply of their corner, and their rows name that condition in the",
+        "pattern of the corners (tt_m40C_1v80). The flow rows name the Liberty corner at which the",
         "flow timed the worst path, and the rows that no analog corner applies to read no",
         "corner. A row whose bench is not built yet is listed as not measured, with its",
         "status.",
