@@ -516,7 +516,7 @@ def test_corner_table_known_answers(datasheet):
 
 @pytest.mark.parametrize("path, old, new", [
     ("function/ss_85C_1v71/post.log", "rin_ohm = 3350\n", ""),                   # run of an older deck
-    ("model/ff_85C_1v89/run.log", "held_noise_estimate_uv = 340", "held_noise_estimate_uv = nan"),
+    ("model/ff_85C_1v89/command.log", "held_noise_estimate_uv = 340", "held_noise_estimate_uv = nan"),
     ("function/tt_27C_1v80/cells.spice", "* amplifier, extracted by the project\n", ""),
 ])
 def test_corner_table_missing_or_garbled_fails(datasheet, tmp_path, path, old, new):

@@ -604,6 +604,10 @@ CORNER_FIGURES = [
     ("Noise of a held sample, .noise estimate (uV rms)", "model", "held_noise_estimate_uv", "{:.0f}"),
 ]
 
+# where each testbench prints its figures: a deck's post-processing, or a
+# command bench's own output
+FIGURE_LOGS = {"function": ("post.log",), "model": ("command.log",)}
+
 
 def and_list(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
@@ -627,7 +631,7 @@ def corner_table(run):
         cells, views = [], set()
         for corner in run.corners:
             folder = run.bench_folder(bench, corner)
-            cells.append(form.format(sheet.read_figures(folder, [name])[name]))
+            cells.append(form.format(sheet.read_figures(folder, [name], logs=FIGURE_LOGS[bench])[name]))
             views.add(cells_view(folder))
         if len(views) != 1:
             raise SheetError(f"the {bench} runs simulated different cells at different corners: {sorted(views)}")
