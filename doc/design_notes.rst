@@ -263,11 +263,15 @@ from two 12.5 µm by 1 µm devices a side at gm/ID 10 to two 8 µm by 4 µm
 devices at gm/ID 7. The static bench on the same 40 seeds read a sigma of
 2.59 mV before, 2.26 mV with the new feeds and 1.92 mV with the new loads too.
 With the pair made 16 times larger at the same W/L in a diagnostic run, the
-rest read 0.76 mV, so the pair now dominates. Over 100 samples the finished
-design reads 1.84 mV sigma, no sample outside ±7.5 mV (doc/mismatch.rst). The
-first 10 samples, the sign-off's, read 2.23 mV on the same bench, because
-samples 1 and 4 draw large pair offsets (3.7 and -3.4 mV). The longer loads
-slowed the common-mode loop (3.13).
+rest read 0.76 mV, so the pair now dominates. Over 100 samples the static
+bench reads 1.84 mV sigma on the schematic, with no sample outside ±7.5 mV
+(``make mismatch``, doc/mismatch.rst). The sign-off's trim bench reads
+1.62 mV sigma over its own 10 samples on the extracted amplifier (row
+offset_untrimmed, whole sign-off of commit ee4caf4). These are separate
+draws, not the same dice. In the whole sign-off of commit 662754a, which
+read the same 1.62 mV, the trim bench's untrimmed offsets correlate with
+the static bench's first 10 samples at -0.13, sample by sample. The longer
+loads slowed the common-mode loop (3.13).
 
 3.13 Longer loads collapsed the common-mode margin
 --------------------------------------------------

@@ -177,13 +177,25 @@ powerdown_current (off_ua)     <= 2 uA          0.0009 uA
 startup (error_mv)             <= 0.8 mV        0.00004 mV
 =============================  ===============  ==============
 
-The whole sign-off of commit 275d87d (``make check`` in a fresh clone) then
-ran every row on the merged extraction. Its figures are in the README's
-Table 1. The worst are a settle error of 0.521 mV and a differential margin
-of 65.8 degrees, and every trimmed offset is within 0.412 mV. In that run
+The whole sign-off of commit 275d87d (``make check`` in a fresh clone) ran
+every row on the merged extraction, and it failed. Its wake bench at
+ff_85C_1v89 fell back to a transient operating point with en low, which the
+bench refuses, as the README's results at commit cdb4cd1 record. The README's
+Table 1 now gives the whole sign-off of commit ee4caf4, which ended in
+SIGNOFF PASS. There the worst figures are a settle error of 0.521 mV and a
+differential margin of 65.8 degrees, every trimmed offset is within 0.412 mV,
 the tail fault failed settle_40ns at all four corners (104.7 to 528.2 mV) and
-the PRBS fault failed logic_bench (18 failures). The noise, static and
-trimabort benches have not been run on the extracted amplifier.
+the PRBS fault failed logic_bench (18 failures). The whole sign-off of commit
+662754a gave the same figures.
+
+Every bench of signoff/ocavo_drive.toml simulates the merged extraction,
+including the noise bench and the .noise run of the model bench, which takes
+its netlists from signoff. The datasheet generated from the sign-off of
+commit ee4caf4 gives 328 uV rms from a noise bench run at tt_27C_1v80, whose
+netlists it checked to be those of that sign-off. The static record of ``make
+mismatch`` (doc/mismatch.rst, commit 2a61263) and the trim-abort run of the
+design review (finding R8) were made on the schematic before the amplifier
+was drawn, and neither has been repeated on the extraction.
 
 6. Layout failures and fixes
 ============================
