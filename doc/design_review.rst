@@ -6,7 +6,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand, and a second review later added six cases
 (S1 to S6). A third review, of the fixes for the chop-reversing offset, gave
 F1 to F5. D1 records a reading of the specification that the design departs
-from, and X1 a failure found at a crossed corner. Table 1 keeps each finding with its fix and the test or run that
+from, and X1 a failure found at a crossed corner. A review of the whole
+signed-off tree, by reviewers given the specification, the plan and the
+tree, gave V1 to V15; the rows below cover those fixed so far. Table 1 keeps each finding with its fix and the test or run that
 covers it. "Covered" means that the named test exists and runs in CI now;
 "pending" means that the covering test or part is not built yet, and the row
 stands in signoff/pending.
@@ -199,3 +201,46 @@ Table 1. Findings
        failure as rows (differential and common-mode margin, settling at
        40 ns) on the extracted amplifier, run in CI. Every crossing is
        recorded by ``make crossed`` (doc/crossed_corners.rst).
+   * - V1
+     - The controller started the first track phase 10 to 110 ns after en,
+       and the wake bench raised en only where it began 60 ns after. At
+       the shortest phase the first held sample read 1.06 mV off from cold
+       and 1.82 mV off after 50 ns off at ss, -40 C.
+     - major
+     - The sequencer holds the first track phase off for 16 ticks after
+       the synchronized en, so the first sample comes 130 to 230 ns after
+       en, and live_tag marks the codes of whole track phases
+       (doc/design_notes.rst, 3.20).
+     - Covered: the wake bench runs the earliest and the latest enable
+       phase from cold and after 50 ns and 2 µs off at every corner, and
+       the project row wake_first holds the first live sample of each
+       within 0.8 mV; the logic bench raises en in each of the 20 ticks and
+       checks the first track 19 to 38 clocks after it, and checks
+       live_tag on every sample; cosim-smoke checks the first track 85 to
+       195 ns after en.
+   * - V2
+     - The wake and startup figures compared each sample with later samples
+       of the same run, so a macro that never woke passed while it held
+       still (+118 and -137 mV against +377 mV with the start-up kick
+       disabled).
+     - major
+     - Each chop state's reference must lie within 1% of +G·x or -G·x,
+       with G from the two references of the same record, and G within
+       0.85 to 1.0.
+     - Covered: tests/test_post.py and tests/test_measure.py (the dead
+       record, a symmetric dead record, half the gain, a swapped sign,
+       offsets just inside and outside 1%); the start-up fault on
+       startup_track.
+   * - V3
+     - In power-down, vcm drew 10.4 to 12.3 µA through the cmfb tie, the
+       sense resistors, Rf and Rin into the signal source, and the wake
+       bench counted only vdd.
+     - major
+     - The chopper holds both phases off in power-down, which cuts the vcm
+       path and the source's own differential path through the sense pair;
+       the cmfb tie stays closed and parks the nodes at vcm
+       (doc/design_notes.rst, 3.21). The figure sums the currents of vdd,
+       vcm and both signal sources.
+     - Covered: powerdown_current at every corner from the wake bench, with
+       each pin's share printed; wake and startup at every corner with the
+       chopper open in power-down.
