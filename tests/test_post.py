@@ -459,6 +459,8 @@ def test_startup_fails_on_a_garbled_record(tmp_path, monkeypatch):
     with pytest.raises(MeasureError):
         post.startup(tmp_path)
 
+
+# ---------------------------------------------------------------------------
 # function and input resistance
 # ---------------------------------------------------------------------------
 
