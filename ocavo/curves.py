@@ -73,23 +73,28 @@ def thd_spectrum(folder, vdd):
 # wake
 # ---------------------------------------------------------------------------
 
-def wake_sequence(folder, vdd):
-    """Held samples of a wake record, each with its error against its chop
-    state's settled mean, and the enable edges."""
-    record = measure.read_wrdata(os.path.join(folder, "wake.txt"), ["track", "chop", "held", "en"])
-    instants, held, sign, _ = measure.held_samples(record, vdd, post.READOUT_DELAY)
+def wake_sequence(folder, vdd, run):
+    """Held samples of one wake run (late or early), each with its error
+    against its chop state's settled mean, its live tag and the enable edges."""
+    record = measure.read_wrdata(os.path.join(folder, f"wake_{run}.txt"),
+                                 ["track", "chop", "held", "en", "x", "live"])
+    instants, held, sign, x = measure.held_samples(record, vdd, post.READOUT_DELAY)
+    live = np.array([measure.value_at(record, "live", t + post.LIVE_DELAY) > vdd / 2 for t in instants])
     rises = measure.rising_edges(record["time"], record["en"], vdd / 2)
     falls = measure.falling_edges(record["time"], record["en"], vdd / 2)
     if len(rises) == 0:
         raise MeasureError("the record has no enable edge")
-    cold = measure.last_sample_within(instants, rises[0], post.WAKE_WINDOW)
-    start = instants[cold] + post.SETTLED_AFTER
-    later = falls[falls > start]
-    stop = later[0] if len(later) else record["time"][-1]
-    reference = measure.reference_by_state(instants, held, sign, start, stop)
+    reference = post.settled_reference(record, instants, held, sign, x, rises[0] + post.SETTLED_AFTER, falls)
+    measure.reference_gain(reference, float(np.mean(x)))
     errors = np.array([measure.held_error_mv(h, s, reference) for h, s in zip(held, sign)])
     return {"record": record, "instants": instants, "held": held, "sign": sign, "errors": errors,
-            "rises": rises, "falls": falls}
+            "live": live, "rises": rises, "falls": falls}
+
+
+def first_live(sequence, rise):
+    """Index and delay after rise of the first live sample."""
+    first = measure.first_live_sample(sequence["instants"], sequence["live"], rise)
+    return first, float(sequence["instants"][first] - rise)
 
 
 def earliest_good(instants, errors, rise, falls, limit=GOOD_MV):

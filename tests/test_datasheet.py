@@ -541,3 +541,27 @@ def test_step_drift_names_the_colder_end_when_it_is_worse(datasheet, tmp_path):
     log = copy / "trimstep" / "tt_27C_1v80" / "run.log"
     log.write_text(log.read_text().replace("_m40_mv = 0.5100", "_m40_mv = 0.4850"))
     assert judged(datasheet, case_run(datasheet, copy), "trimstep.drift_pct", "tt_27C_1v80", 3.0) == "tt_m40C_1v80"
+
+
+# ---------------------------------------------------------------------------
+# wake records
+# ---------------------------------------------------------------------------
+
+def test_wake_sequence_first_live_sample(tmp_path):
+    from test_post import VDD, wake_record, write_columns
+    write_columns(tmp_path / "wake_early.txt", *wake_record(30e-9, {("cold", "first"): 0.4e-3}))
+    sequence = curves.wake_sequence(str(tmp_path), VDD, "early")
+    first, delay = curves.first_live(sequence, sequence["rises"][0])
+    assert delay == pytest.approx(130.5e-9, abs=0.5e-9)
+    assert sequence["errors"][first] == pytest.approx(0.4, abs=1e-6)
+    assert curves.earliest_good(sequence["instants"], sequence["errors"], sequence["rises"][0],
+                                sequence["falls"])[0] == first
+
+
+def test_wake_sequence_of_a_dead_or_missing_record_fails(tmp_path):
+    from test_post import VDD, wake_record, write_columns
+    write_columns(tmp_path / "wake_late.txt", *wake_record(0.0, straight=0.118, crossed=-0.137))
+    with pytest.raises(MeasureError):
+        curves.wake_sequence(str(tmp_path), VDD, "late")
+    with pytest.raises(MeasureError):
+        curves.wake_sequence(str(tmp_path), VDD, "early")

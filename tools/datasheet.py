@@ -466,7 +466,8 @@ def characteristics(run):
 # ---------------------------------------------------------------------------
 
 def timing(run, wake):
-    record = wake[TYPICAL]["record"]
+    late, early = wake[TYPICAL]["late"], wake[TYPICAL]["early"]
+    record = late["record"]
     vdd = run.vdd(TYPICAL)
     rises = measure.rising_edges(record["time"], record["track"], vdd / 2)
     falls = measure.falling_edges(record["time"], record["track"], vdd / 2)
@@ -477,10 +478,16 @@ def timing(run, wake):
     period = float(np.median(periods))
     width = float(np.median(widths))
     tick = period / 20
-    enable = wake[TYPICAL]["rises"][0]
-    if not np.any(rises > enable):
-        raise SheetError("the wake record has no track phase after en rises")
-    first_track = float(rises[rises > enable][0] - enable)
+    delays = {}
+    for name, sequence in (("late", late), ("early", early)):
+        enable = sequence["rises"][0]
+        track_rises = measure.rising_edges(sequence["record"]["time"], sequence["record"]["track"], vdd / 2)
+        if not np.any(track_rises > enable):
+            raise SheetError(f"the {name} wake record has no track phase after en rises")
+        _, first = curves.first_live(sequence, enable)
+        delays[name] = (float(track_rises[track_rises > enable][0] - enable), first)
+    earliest = min(curves.first_live(wake[where][name], wake[where][name]["rises"][k])[1]
+                   for where in wake for name in ("late", "early") for k in range(3))
 
     lines = heading("5. Timing of a sample")
     lines += [
@@ -499,10 +506,24 @@ def timing(run, wake):
         ["0 to 19", "-", "-", "-", f"{period * 1e9:.1f} ns, measured"],
     ])
     lines += [
-        "While en is low the controller parks track low and reset high. When en rises,",
-        "the outputs stay parked until the next sample boundary, so the first sample has its",
-        "full track phase. In the same record en rises 0.5 ns before a sampling instant, which",
-        f"leaves the least time, and track first rises {first_track * 1e9:.1f} ns later.",
+        "While en is low the controller parks track low and reset high, and the chopper holds",
+        "both of its phases off, so no pin that stays driven carries current. When en rises,",
+        "the controller counts 16 ticks after its two-flop synchronizer and then starts the",
+        "first track phase at the next sample boundary, so the first sample is taken on a",
+        "driver that has reached its operating point. Depending on where in the sample en",
+        "rises, the first track phase starts 90 to 190 ns after en and the first sample is",
+        "taken 130 to 230 ns after it. The controller output live_tag is high with every code",
+        "whose sample had its whole track phase, and low with codes converted in power-down,",
+        "during the count or after a track phase cut short by en falling. The receiver",
+        "discards the codes whose live_tag is low.",
+        "",
+        "The wake testbench raises en at the two ends of that range. In its early run at",
+        f"{TYPICAL}, track first rises {delays['early'][0] * 1e9:.1f} ns after en and the first live sample",
+        f"is taken {delays['early'][1] * 1e9:.1f} ns after en. In its late run, where en rises 0.5 ns",
+        f"before a sampling instant, they come {delays['late'][0] * 1e9:.1f} and {delays['late'][1] * 1e9:.1f} ns after en.",
+        "Figure 5 shows en, track and live_tag around the first sample of the early run. Over",
+        "every corner, both runs and every wake of the run, the earliest good sample is the",
+        f"first live one, {earliest * 1e9:.1f} ns after en at the earliest (Table 12).",
         "",
         "The held voltage seen by the comparator is the input times a gain below one,",
         "because each 1 pF capacitor shares its charge with the comparator-side load when",
@@ -771,12 +792,12 @@ def offset_curve(mismatch, computed, folder_out):
 
 
 def wake_curve(run, wake, folder_out):
-    row, line = run.row_by_figure("wake.error_mv")
+    row, line = run.row_by_figure("wake.first_error_mv")
     where = line.where
-    sequence = wake[where]
+    sequence = wake[where]["early"]
     record = sequence["record"]
     rise = sequence["rises"][0]
-    _, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise, sequence["falls"])
+    first, delay = curves.first_live(sequence, rise)
     time = record["time"]
     chosen = (time >= rise - 100e-9) & (time <= rise + 1.2e-6)
 
@@ -792,48 +813,84 @@ def wake_curve(run, wake, folder_out):
     lower.axhline(0.8, color="grey", linestyle="--", linewidth=0.8)
     lower.axhline(-0.8, color="grey", linestyle="--", linewidth=0.8)
     lower.axvline(500, color="black", linestyle=":", linewidth=0.8)
-    lower.set_ylim(-2, 2)
+    lower.set_ylim(-1, 1)
     lower.set_xlabel("time after en rises (ns)")
     lower.set_ylabel("held sample error (mV)")
-    upper.set_title(f"wake from power-down, {where}")
+    upper.set_title(f"wake from cold power-down, earliest phase, {where}")
     lower.grid(alpha=0.3)
     upper.grid(alpha=0.3)
     save(plot, os.path.join(folder_out, "wake.png"), f"the sign-off run of commit {run.commit}")
     caption = [
-        f"Figure 4. Wake from cold power-down at {where}, the worst corner of row {row.name}:",
-        "en and track, and the error of each held sample against the settled mean of its",
-        f"chop state. The first sample that stays within 0.8 mV is taken {delay * 1e9:.0f} ns after en",
-        f"rises. View: {run.view([run.value(row.name, where)], run.bench_folder('wake', where))}. "
-        f"Run: {run.label()}, record",
-        f"spec/wake/{where}/wake.txt.",
+        f"Figure 4. Wake from cold power-down at the earliest phase at {where}, the worst corner",
+        f"of row {row.name}: en and track, and the error of each held sample against the settled",
+        f"mean of its chop state. The first sample is taken {delay * 1e9:.0f} ns after en rises and reads",
+        f"{sequence['errors'][first]:.3f} mV. View: "
+        f"{run.view([run.value(row.name, where)], run.bench_folder('wake', where))}. Run: {run.label()},",
+        f"record spec/wake/{where}/wake_early.txt.",
     ]
     return "wake.png", caption
 
 
+def wake_timing_curve(run, wake, folder_out):
+    sequence = wake[TYPICAL]["early"]
+    record = sequence["record"]
+    vdd = run.vdd(TYPICAL)
+    rise = sequence["rises"][0]
+    first, delay = curves.first_live(sequence, rise)
+    time = record["time"]
+    chosen = (time >= rise - 50e-9) & (time <= rise + 400e-9)
+    offset = 1.3 * vdd
+
+    plot, axes = plt.subplots(figsize=(6.4, 2.8))
+    for level, name in enumerate(("en", "track", "live")):
+        axes.plot((time[chosen] - rise) * 1e9, record[name][chosen] - level * offset, linewidth=1.0)
+        axes.text(-48, vdd / 2 - level * offset, "live_tag" if name == "live" else name, fontsize=8,
+                  va="center")
+    instant = (sequence["instants"][first] - rise) * 1e9
+    axes.axvline(instant, color="grey", linestyle="--", linewidth=0.8)
+    axes.text(instant + 4, vdd * 1.05, f"first sample, {instant:.0f} ns", fontsize=8)
+    axes.set_yticks([])
+    axes.set_xlabel("time after en rises (ns)")
+    axes.set_title(f"first sample after en, earliest phase, {TYPICAL}")
+    save(plot, os.path.join(folder_out, "wake_timing.png"), f"the sign-off run of commit {run.commit}")
+    caption = [
+        f"Figure 5. en, track and live_tag around the first sample after a cold wake at the",
+        f"earliest phase, {TYPICAL}. The controller counts 16 ticks before the first track phase, and",
+        f"live_tag rises with the code of that sample, taken {delay * 1e9:.1f} ns after en. Run:",
+        f"{run.label()}, record spec/wake/{TYPICAL}/wake_early.txt.",
+    ]
+    return "wake_timing.png", caption
+
+
 def wake_table(run, wake):
-    row, _ = run.row_by_figure("wake.error_mv")
+    row, _ = run.row_by_figure("wake.first_error_mv")
     rows = []
-    for where, sequence in wake.items():
-        cells = [where]
-        for rise in sequence["rises"][:3]:
-            first, delay = curves.earliest_good(sequence["instants"], sequence["errors"], rise,
-                                                sequence["falls"])
-            count = int(np.sum((sequence["instants"] > rise) & (sequence["instants"] <= sequence["instants"][first])))
-            cells.append(f"{delay * 1e9:.0f} ns (sample {count})")
-        if len(cells) != 4:
-            raise SheetError(f"the wake record at {where} has {len(cells) - 1} wakes, expected 3")
-        rows.append(cells)
+    for where, runs in wake.items():
+        for name in ("early", "late"):
+            sequence = runs[name]
+            if len(sequence["rises"]) != 3:
+                raise SheetError(f"the {name} wake record at {where} has {len(sequence['rises'])} wakes, "
+                                 "expected 3")
+            cells = [where, name]
+            for rise in sequence["rises"]:
+                first, delay = curves.first_live(sequence, rise)
+                good, _ = curves.earliest_good(sequence["instants"], sequence["errors"], rise, sequence["falls"])
+                if good != first:
+                    raise SheetError(f"the first live sample at {where}, {name} run, is not good")
+                cells.append(f"{delay * 1e9:.0f} ns, {sequence['errors'][first]:.3f} mV")
+            rows.append(cells)
     lines = [
-        "Table 12 gives the earliest sample after en rises from which every held sample is",
-        "within 0.8 mV of the settled value of its chop state, for a wake from cold and",
-        "after 50 ns and 2 us in power-down. en rises 0.5 ns before a sampling instant, the",
-        "phase that leaves the least time. The count starts at the first sample after en",
-        f"rises. View: {run.view(run.row_values(row.name))}. Run: {run.label()}, records",
-        "spec/wake/CORNER/wake.txt.",
+        "Table 12 gives the first live sample after en rises, its delay and its error against",
+        "the settled value of its chop state, for a wake from cold and after 50 ns and 2 us in",
+        "power-down. The early run raises en where the first sample comes soonest after it,",
+        "and the late run 0.5 ns before a sampling instant, where it comes latest. In every",
+        "case the first live sample is also the earliest from which every held sample stays",
+        f"within 0.8 mV. View: {run.view(run.row_values(row.name))}. Run: {run.label()}, records",
+        "spec/wake/CORNER/wake_early.txt and wake_late.txt.",
         "",
     ]
-    lines += table("Table 12. Earliest good sample after enable",
-                   ["Corner", "From cold", "After 50 ns off", "After 2 us off"], rows)
+    lines += table("Table 12. First live sample after enable",
+                   ["Corner", "Phase", "From cold", "After 50 ns off", "After 2 us off"], rows)
     return lines
 
 
@@ -841,7 +898,8 @@ def curves_section(run, wake, mismatch, computed, folder_out, relative):
     lines = heading("8. Typical curves")
     lines += ["The curves below are drawn from the records of the runs named under each.", ""]
     for name, caption in (settle_curve(run, folder_out), thd_curve(run, folder_out),
-                          offset_curve(mismatch, computed, folder_out), wake_curve(run, wake, folder_out)):
+                          offset_curve(mismatch, computed, folder_out), wake_curve(run, wake, folder_out),
+                          wake_timing_curve(run, wake, folder_out)):
         lines += figure(f"{relative}/{name}", caption)
     lines += wake_table(run, wake)
     return lines
@@ -875,7 +933,7 @@ def layout_section(run, doc_folder):
     ]
     lines += table("Table 13. Checks of the drawn amplifier", ["Check", "Status", "Result"], results)
     picture = sheet.git_last_change(run.root, "doc/amplifier_layout.png")
-    lines += figure("amplifier_layout.png", [f"Figure 5. Layout of the amplifier, drawn by layout/plot.py from "
+    lines += figure("amplifier_layout.png", [f"Figure 6. Layout of the amplifier, drawn by layout/plot.py from "
                                              f"the GDS of layout/amplifier.py (picture committed in {picture})."])
     if not os.path.isfile(os.path.join(run.root, "doc", "controller_layout.png")):
         raise SheetError("doc/controller_layout.png is missing")
@@ -887,7 +945,7 @@ def layout_section(run, doc_folder):
         "Table 4. It is a separate digital block beside the macro.",
         "",
     ]
-    lines += figure("controller_layout.png", [f"Figure 6. Routed controller, routing layers only, drawn by "
+    lines += figure("controller_layout.png", [f"Figure 7. Routed controller, routing layers only, drawn by "
                                               f"flow/picture.py from the flow's final GDS (picture committed in "
                                               f"{routed})."])
     return lines
@@ -905,7 +963,8 @@ def build(args):
 
     wake = {}
     for where in run.corners:
-        wake[where] = curves.wake_sequence(run.bench_folder("wake", where), run.vdd(where))
+        wake[where] = {name: curves.wake_sequence(run.bench_folder("wake", where), run.vdd(where), name)
+                       for name in ("late", "early")}
 
     gains = trim_gain(run)
     mismatch = read_mismatch(args.root)
