@@ -34,8 +34,41 @@ set num_threads=1
 * KLU also lets the operating point converge where the default solver fell
 * back to a transient one
 option klu
+* Steps near each sampling instant keep ngspice's own tolerance for decks
+* with XSPICE devices (TRTOL 1), and the rest of the run takes a 20 times
+* looser one. The held voltage is set in the 20 ns from 4 ns before the
+* instant. ngspice reads xtrtol again at every resume.
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
-tran 1n 8.55u 0 0.9n uic
+let k = 0
+while k < 84
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 8.55u 0 2.4n uic
+let k = 0
+let tight = 0
+while k < 168
+  let now = time[length(time) - 1]
+  if now > 8.55u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 84
+  echo "Error: $&tight of 84 sampling windows ran at the tight tolerance"
+end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata startup.txt v(track) v(chop) held x

@@ -52,11 +52,45 @@ option klu
 * ff, 85 C needed more than the default 100, and a fallback fails the run.
 option itl1=1000
 
-save v(track) v(chop) v(cmpp) v(cmpn) v(en) v(srcp) v(srcn) v(xh.live_a)
-save i(vdd) i(vcm) i(vsrcp) i(vsrcn)
+* Steps near each sampling instant keep ngspice's own tolerance for decks
+* with XSPICE devices (TRTOL 1), and the rest of each run takes a 20 times
+* looser one. The held voltage is set in the 20 ns from 4 ns before the
+* instant. ngspice reads xtrtol again at every resume, and a reset drops the
+* stops, the saves and the options, so each run sets them again.
 
 * late run, with the off current from every pin that stays driven
-tran 1n 6.8u 0 0.9n
+save v(track) v(chop) v(cmpp) v(cmpn) v(en) v(srcp) v(srcn) v(xh.live_a)
+save i(vdd) i(vcm) i(vsrcp) i(vsrcn)
+let k = 0
+while k < 67
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 6.8u 0 2.4n
+let k = 0
+let tight = 0
+while k < 134
+  let now = time[length(time) - 1]
+  if now > 6.8u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 67
+  echo "Error: $&tight of 67 sampling windows ran at the tight tolerance"
+end
 meas tran ivdd avg i(vdd) from=0.3u to=1.1u
 meas tran ivcm avg i(vcm) from=0.3u to=1.1u
 meas tran isrcp avg i(vsrcp) from=0.3u to=1.1u
@@ -78,7 +112,37 @@ alterparam shift=30n
 reset
 option klu
 option itl1=1000
-tran 1n 6.8u 0 0.9n
+save v(track) v(chop) v(cmpp) v(cmpn) v(en) v(srcp) v(srcn) v(xh.live_a)
+let k = 0
+while k < 67
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 6.8u 0 2.4n
+let k = 0
+let tight = 0
+while k < 134
+  let now = time[length(time) - 1]
+  if now > 6.8u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 67
+  echo "Error: $&tight of 67 sampling windows ran at the tight tolerance"
+end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata wake_early.txt v(track) v(chop) held v(en) x v(xh.live_a)
