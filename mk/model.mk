@@ -8,7 +8,7 @@ MODEL_BINARY  := $(MODEL_DIR)/model_tb
 MODEL_CORNER  ?= $(TYPICAL)
 MODEL_RUN     := build/model_run
 
-.PHONY: model model-figures
+.PHONY: model model-figures model-die-figures
 
 # -----------------------------------------------------------------------------
 # Model binary
@@ -28,9 +28,12 @@ $(MODEL_BINARY): $(LOGIC_RTL) $(MODEL_SOURCES)
 # Bench and parameter file
 # -----------------------------------------------------------------------------
 
-# signoff's command bench, one corner a call
+# signoff's command benches, one corner or one mismatch sample a call
 model-figures: $(MODEL_BINARY)
 	@$(PYTHON) -m ocavo.model_bench --binary $(MODEL_BINARY)
+
+model-die-figures: $(MODEL_BINARY)
+	@$(PYTHON) -m ocavo.model_bench --binary $(MODEL_BINARY) --die
 
 # The tt run's parameters are committed for the controller's bench.
 model: all

@@ -172,6 +172,14 @@ module model_tb;
     capture(residual_path);
   endtask
 
+  // the same die at another temperature, its trim code kept
+  task automatic capture_kept(input string label, input string parameters, input string path);
+    if (!model.load_parameters(parameters))
+      finish_with_error("parameters not loaded");
+    $display("residual_%s_mv = %.6f", label, model.residual_v() * 1e3);
+    capture(path);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
@@ -200,6 +208,21 @@ module model_tb;
       model.dc_input_v = 0.0;
       run_trim();
       run_records(trimmed_path, residual_path);
+    end
+
+    // trimmed at the loaded parameters, then recorded cold and hot
+    if (mode == "die") begin
+      string cold_params, cold_path, hot_params, hot_path;
+      if (!$value$plusargs("trimmed=%s", trimmed_path) ||
+          !$value$plusargs("cold_params=%s", cold_params) || !$value$plusargs("cold=%s", cold_path) ||
+          !$value$plusargs("hot_params=%s", hot_params) || !$value$plusargs("hot=%s", hot_path))
+        finish_with_error("die mode needs +trimmed, +cold_params, +cold, +hot_params and +hot");
+      run_trim();
+      model.tone_v  = TONE_V;
+      model.tone_hz = SAMPLE_HZ * real'(TONE_CYCLES) / real'(RECORD);
+      capture(trimmed_path);
+      capture_kept("cold", cold_params, cold_path);
+      capture_kept("hot", hot_params, hot_path);
     end
     $display("MODEL DONE");
     $finish;

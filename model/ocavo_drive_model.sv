@@ -157,12 +157,17 @@ module ocavo_drive_model (
 
   // Chop crosses the signal and d, which sit ahead of the chopper. The
   // offset and the trim sit after it.
-  function automatic real target_v(input logic crossed, input real time_s,
-                                   input logic [4:0] value, input logic [1:0] search_cell);
+  function automatic real target_for(input logic crossed, input real input_now,
+                                     input logic [4:0] value, input logic [1:0] search_cell);
     real sign;
     sign = crossed ? -1.0 : 1.0;
     return chain_scale * gain_dac
-           * (sign * (input_v(time_s) + reversing_v) + offset_v + trim_input_v(value, search_cell));
+           * (sign * (input_now + reversing_v) + offset_v + trim_input_v(value, search_cell));
+  endfunction
+
+  function automatic real target_v(input logic crossed, input real time_s,
+                                   input logic [4:0] value, input logic [1:0] search_cell);
+    return target_for(crossed, input_v(time_s), value, search_cell);
   endfunction
 
   // residual offset at the held node, referred to the input
@@ -202,6 +207,12 @@ module ocavo_drive_model (
     real old_target;
     real new_target;
     real target;
+    real tone_sin;
+    real tone_cos;
+    real turn_sin;
+    real turn_cos;
+    real input_now;
+    real rotated;
     wu = TWO_PI * unity_hz;
     p2 = TWO_PI * pole2_hz;
     if (!pending && !((crossed == chop_used) && (value == trim_used) && (search_cell == half_used))) begin
@@ -212,13 +223,25 @@ module ocavo_drive_model (
     // With no tone the target moves only at the change, so it is worked out
     // once a clock and again at the change. The result is the same to the
     // bit, and the controller's bench runs more than three times as fast.
-    target = target_v(chop_used, now_s, trim_used, half_used);
+    // A tone turns by the same angle every step, so its sine is carried
+    // through the clock by rotation and taken afresh at each clock, which
+    // runs the tone records about four times as fast.
+    tone_sin  = $sin(TWO_PI * tone_hz * now_s + tone_phase);
+    tone_cos  = $cos(TWO_PI * tone_hz * now_s + tone_phase);
+    turn_sin  = $sin(TWO_PI * tone_hz * STEP_S);
+    turn_cos  = $cos(TWO_PI * tone_hz * STEP_S);
+    input_now = dc_input_v + tone_v * tone_sin;
+    target    = target_for(chop_used, input_now, trim_used, half_used);
     for (int n = 0; n < STEPS; n++) begin
-      real time_s;
-      time_s = now_s + real'(n) * STEP_S;
+      if (tone_v != 0.0 && n > 0) begin
+        rotated   = tone_sin * turn_cos + tone_cos * turn_sin;
+        tone_cos  = tone_cos * turn_cos - tone_sin * turn_sin;
+        tone_sin  = rotated;
+        input_now = dc_input_v + tone_v * tone_sin;
+      end
       if (pending && real'(n) * STEP_S >= wait_s) begin
-        old_target = target_v(chop_used, time_s, trim_used, half_used);
-        new_target = target_v(crossed, time_s, value, search_cell);
+        old_target = target_for(chop_used, input_now, trim_used, half_used);
+        new_target = target_for(crossed, input_now, value, search_cell);
         w         += feedthrough * (new_target - old_target);
         chop_used  = crossed;
         trim_used  = value;
@@ -226,7 +249,7 @@ module ocavo_drive_model (
         pending    = 1'b0;
         target     = new_target;
       end else if (tone_v != 0.0) begin
-        target = target_v(chop_used, time_s, trim_used, half_used);
+        target = target_for(chop_used, input_now, trim_used, half_used);
       end
       rate   = wu * (target - v);
       if (rate > slew_v_s)  rate = slew_v_s;

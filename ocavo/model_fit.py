@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
 # model_fit.py  Parameters of the real-number model from block runs
 # ---------------------------------------------------------------------------
-"""Fits of the model's parameters to the model bench's transistor runs.
+"""Fits of the model's parameters to the model bench's block runs.
 
 step_response is the same forward-Euler settling as ocavo_drive_model.sv,
-step for step, so a fit here is the fit of the SystemVerilog model.
+step for step, so a fit here is the fit of the SystemVerilog model. The
+fits read the block run (model/blocks.sp) alone. The full-scale reversal
+of model/step.sp is the judged reference and never enters a fit.
 """
 import math
 
@@ -21,12 +23,19 @@ FIT_GRID = 0.5e-9
 FLOOR_V = 0.1e-3                # error scale below which the fit is absolute
 FEEDTHROUGH_MAX = 0.5
 DEAD_MAX_S = 4e-9
-SETTLE_DELAY, FINAL_DELAY = 40e-9, 1e-6
 
-# hold samples in the step run: plates read just before track falls, held
-# voltage once the plates sit at vcm
-HOLD_SAMPLES = ((2.449e-6, 2.474e-6), (2.749e-6, 2.774e-6))
+# half-scale step of the block run, fitted, with its final value taken
+# just before the next edge
+FIT_FINAL_DELAY = 140e-9
+FIT_SETTLE_END = 320e-9
+
+# full-scale reversal of the step run, judged
+SETTLE_DELAY, FINAL_DELAY = 40e-9, 1e-6
 SETTLE_END = 2.45e-6
+
+# hold samples in the block run's step: plates read just before track
+# falls, held voltage once the plates sit at vcm
+HOLD_SAMPLES = ((319e-9, 344e-9), (509e-9, 534e-9))
 
 PARAMETERS = ("gain_dac", "hold_gain", "hold_offset_v", "offset_v", "reversing_v",
               "trim_step_v", "cell_step_v", "slew_v_s", "unity_hz", "pole2_hz",
@@ -35,6 +44,7 @@ PARAMETERS = ("gain_dac", "hold_gain", "hold_offset_v", "offset_v", "reversing_v
 STATIC_FIGURES = ("straight_v", "crossed_v", "driven_v", "code_p8_v", "code_m8_v",
                   "cell_low_v", "cell_high_v")
 STATIC_DRIVE = 0.2
+SYMMETRY = 0.2
 
 
 # ---------------------------------------------------------------------------
@@ -50,6 +60,15 @@ def static_parameters(figures):
     gain = (figures["driven_v"] - figures["straight_v"]) / STATIC_DRIVE
     if abs(gain) < 0.5 or gain > 0:
         raise MeasureError(f"gain to the plates {gain:.4g}, an inverting gain near -1 expected")
+
+    # Each code and each cell setting moves the plates the same way from
+    # code 0, so an operating point that settled on a wrong solution shows
+    # as a lopsided pair.
+    for name, high, low in (("trim code", "code_p8_v", "code_m8_v"), ("search cell", "cell_low_v", "cell_high_v")):
+        up = figures[high] - figures["straight_v"]
+        down = figures["straight_v"] - figures[low]
+        if abs(up - down) > SYMMETRY * abs(up + down) / 2:
+            raise MeasureError(f"{name} moves the plates {up * 1e3:.4g} mV one way and {down * 1e3:.4g} mV the other")
     step = (figures["code_p8_v"] - figures["code_m8_v"]) / 16 / -gain
     cell = (figures["cell_low_v"] - figures["cell_high_v"]) / 2 / -gain
     if step <= 0 or cell <= 0:
@@ -127,68 +146,125 @@ def model_error_at(out, delay_s, final_v):
     return out[index] - final_v
 
 
-def nelder_mead(cost, start, scale, iterations=400, tolerance=1e-10):
-    """Plain Nelder-Mead minimum of cost from start."""
-    dimension = len(start)
-    simplex = [np.asarray(start, float)]
-    for k in range(dimension):
-        point = np.asarray(start, float).copy()
-        point[k] += scale[k]
-        simplex.append(point)
-    values = [cost(point) for point in simplex]
-    for _ in range(iterations):
-        order = np.argsort(values)
-        simplex = [simplex[k] for k in order]
-        values = [values[k] for k in order]
-        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + tolerance):
-            break
-        centre = np.mean(simplex[:-1], axis=0)
-        reflected = centre + (centre - simplex[-1])
-        value = cost(reflected)
-        if value < values[0]:
-            expanded = centre + 2 * (centre - simplex[-1])
-            expanded_value = cost(expanded)
-            if expanded_value < value:
-                simplex[-1], values[-1] = expanded, expanded_value
-            else:
-                simplex[-1], values[-1] = reflected, value
-        elif value < values[-2]:
-            simplex[-1], values[-1] = reflected, value
+def step_responses(slew, unity_hz, pole2_hz, feedthrough, dead_s, start_v, final_v, count, keep):
+    """step_response for many settings at once, one column each, kept at
+    the step indices in keep (ascending). Every column takes the same
+    operations in the same order as step_response, so it matches it to the
+    last bit."""
+    columns = np.broadcast_arrays(*[np.asarray(value, float) for value in
+                                    (slew, unity_hz, pole2_hz, feedthrough, dead_s, start_v, final_v)])
+    slew, unity_hz, pole2_hz, feedthrough, dead_s, start_v, final_v = [column.ravel() for column in columns]
+    wu = 2 * math.pi * unity_hz
+    lag = STEP_S * (2 * math.pi * pole2_hz)
+    kick = feedthrough * (final_v - start_v)
+    low = -slew
+
+    # the step of each column's kick, as step_response finds it
+    kick_step = np.ceil(dead_s / STEP_S).astype(int)
+    kick_step -= (kick_step - 1) * STEP_S >= dead_s
+    kick_step += kick_step * STEP_S < dead_s
+    kick_step = np.maximum(kick_step, 0)
+    kicks = {int(n): kick_step == n for n in np.unique(kick_step)}
+
+    v, w, target = start_v.copy(), start_v.copy(), start_v.copy()
+    rate, change = np.empty_like(v), np.empty_like(v)
+    keep = list(keep)
+    out = np.empty((len(keep), len(v)))
+    row = 0
+    for n in range(count):
+        if n in kicks:
+            fire = kicks[n]
+            w[fire] += kick[fire]
+            target[fire] = final_v[fire]
+        np.subtract(target, v, out=rate)
+        np.multiply(wu, rate, out=rate)
+        np.maximum(rate, low, out=rate)
+        np.minimum(rate, slew, out=rate)
+        np.subtract(w, v, out=change)
+        np.multiply(lag, change, out=change)
+        v += change
+        np.multiply(STEP_S, rate, out=rate)
+        w += rate
+        while row < len(keep) and keep[row] == n:
+            out[row] = v
+            row += 1
+    if row != len(keep):
+        raise MeasureError("kept steps outside the response")
+    return out
+
+
+def pattern_search(cost, start, scale, smallest=1e-3, rounds=300):
+    """Local minimum of cost by a shrinking pattern of 3^d points.
+
+    cost takes an array of points (one a row) and returns their costs, so
+    each round is one batch. The pattern moves to its best point, or halves
+    when the centre is best, until every span is below smallest times its
+    starting scale. Each batch also tries 1, 2, 4 and 8 times the last move
+    further on, which follows a long valley in a few rounds.
+    """
+    centre = np.asarray(start, float)
+    scale = np.asarray(scale, float)
+    span = scale.copy()
+    grid = np.array(np.meshgrid(*[[-1.0, 0.0, 1.0]] * len(centre), indexing="ij")).reshape(len(centre), -1).T
+    middle = int(np.flatnonzero(~grid.any(axis=1))[0])
+    reach = np.array([1.0, 2.0, 4.0, 8.0])[:, None]
+    move = np.zeros_like(centre)
+    best_cost = math.inf
+    for _ in range(rounds):
+        points = np.vstack([centre + grid * span, centre + reach * move])
+        costs = np.asarray(cost(points), float)
+        best = int(np.argmin(costs))
+        if not math.isfinite(costs[best]):
+            raise MeasureError("no finite cost around the starting point")
+        best_cost = min(best_cost, costs[middle])
+        if costs[best] < best_cost:
+            move = points[best] - centre
+            centre, best_cost = points[best], costs[best]
         else:
-            contracted = centre + 0.5 * (simplex[-1] - centre)
-            contracted_value = cost(contracted)
-            if contracted_value < values[-1]:
-                simplex[-1], values[-1] = contracted, contracted_value
-            else:
-                for k in range(1, len(simplex)):
-                    simplex[k] = simplex[0] + 0.5 * (simplex[k] - simplex[0])
-                    values[k] = cost(simplex[k])
-    best = int(np.argmin(values))
-    return simplex[best], values[best]
+            move = np.zeros_like(centre)
+            span = span / 2
+            if np.all(span < smallest * scale):
+                break
+    return centre, best_cost
 
 
-def step_edges(record, vdd):
-    """Chop edges of the settling part of the step run, crossing then straightening."""
+def step_edges(record, vdd, final_delay=FIT_FINAL_DELAY, settle_end=FIT_SETTLE_END):
+    """Chop edges of the settling part of a step run, crossing then straightening."""
     time, chop = record["time"], record["chop"]
     rising = measure.rising_edges(time, chop, vdd / 2)
     falling = measure.falling_edges(time, chop, vdd / 2)
-    edges = sorted(edge for edge in list(rising) + list(falling) if edge + FINAL_DELAY < SETTLE_END)
-    if len(edges) != 2:
-        raise MeasureError(f"{len(edges)} chop edges in the settling part, expected one each way")
+    edges = sorted(edge for edge in list(rising) + list(falling) if edge + final_delay <= settle_end)
+    if len(edges) != 2 or edges[0] not in rising:
+        raise MeasureError(f"{len(edges)} chop edges in the settling part, expected a crossing, then a straightening")
     return edges
 
 
 def transistor_steps(record, vdd):
-    """For each edge: start and final plate voltage, and the error on the fit grid."""
+    """For each edge of the half-scale step: start and final plate voltage,
+    and the error on the fit grid."""
     grid = np.arange(FIT_SPAN[0], FIT_SPAN[1] + 1e-15, FIT_GRID)
     steps = []
     for edge in step_edges(record, vdd):
         start = measure.value_at(record, "out", edge - 1e-9)
-        final = measure.value_at(record, "out", edge + FINAL_DELAY)
+        final = measure.value_at(record, "out", edge + FIT_FINAL_DELAY)
         error = np.array([measure.value_at(record, "out", edge + t) for t in grid]) - final
-        at_40 = measure.settling_error_mv(record, "out", edge, SETTLE_DELAY, FINAL_DELAY) * 1e-3
-        steps.append({"edge": edge, "start": start, "final": final, "error": error, "at_40": at_40})
+        steps.append({"edge": edge, "start": start, "final": final, "error": error})
     return grid, steps
+
+
+def judged_errors(record, vdd):
+    """Transistor error 40 ns after each full-scale reversal against 1 us
+    later, crossing then straightening, in V."""
+    edges = step_edges(record, vdd, FINAL_DELAY, SETTLE_END)
+    return [measure.settling_error_mv(record, "out", edge, SETTLE_DELAY, FINAL_DELAY) * 1e-3 for edge in edges]
+
+
+def settle_gap_mv(model_mv, transistor_mv):
+    """Model error less transistor error at each edge, the worse edge's
+    magnitude."""
+    if len(model_mv) != len(transistor_mv) or not model_mv:
+        raise MeasureError("model and transistor errors differ in number")
+    return abs(measure.worst([m - t for m, t in zip(model_mv, transistor_mv)]))
 
 
 def initial_slew(record, steps):
@@ -199,7 +275,7 @@ def initial_slew(record, steps):
     steepest = 0.0
     for step in steps:
         span = step["final"] - step["start"]
-        times = step["edge"] + np.arange(0, FINAL_DELAY, 0.1e-9)
+        times = step["edge"] + np.arange(0, FIT_FINAL_DELAY, 0.1e-9)
         share = (np.array([measure.value_at(record, "out", t) for t in times]) - step["start"]) / span
         low = np.nonzero(share >= 0.3)[0]
         high = np.nonzero(share >= 0.7)[0]
@@ -229,35 +305,40 @@ def tail_time_constant(steps, span=(15e-9, 30e-9)):
 
 def fit_settling(record, vdd, pole2_hz, unity_hz):
     """Slew, unity-gain frequency, feedthrough and dead time fitted to both
-    edges of the step run, with the second pole from the AC run. The fit
-    starts from the tail's time constant, or from the AC run's unity-gain
-    frequency where the tail gives none."""
+    edges of the half-scale step, with the second pole from the AC run. The
+    fit starts from the tail's time constant, or from the AC run's
+    unity-gain frequency where the tail gives none."""
     grid, steps = transistor_steps(record, vdd)
     indices = np.round(grid / STEP_S).astype(int) - 1
+    count = int(indices[-1]) + 1
+    errors = np.array([step["error"] for step in steps]).T
+    weights = np.abs(errors) + FLOOR_V
 
-    def unpack(point):
-        return (math.exp(point[0]), math.exp(point[1]), min(max(point[2], 0.0), FEEDTHROUGH_MAX),
-                math.exp(min(point[3], math.log(DEAD_MAX_S))))
+    def unpack(points):
+        points = np.atleast_2d(points)
+        return (np.exp(points[:, 0]), np.exp(points[:, 1]), np.clip(points[:, 2], 0.0, FEEDTHROUGH_MAX),
+                np.exp(np.minimum(points[:, 3], math.log(DEAD_MAX_S))))
 
     # The slew and the feedthrough can trade against each other, so both are
     # bounded near what the waveform shows.
-    def cost(point):
-        if abs(point[0] - start[0]) > 1.0 or abs(point[1] - start[1]) > 2.0:
-            return math.inf
-        slew, unity, feedthrough, dead = unpack(point)
-        total = 0.0
-        for step in steps:
-            out = step_response(slew, unity, pole2_hz, feedthrough, dead,
-                                step["start"], step["final"], FIT_SPAN[1] + FIT_GRID)
-            model = out[indices] - step["final"]
-            total += float(np.sum(((model - step["error"]) / (np.abs(step["error"]) + FLOOR_V)) ** 2))
-        return total if math.isfinite(total) else math.inf
+    def cost(points):
+        inside = (np.abs(points[:, 0] - start[0]) <= 1.0) & (np.abs(points[:, 1] - start[1]) <= 2.0)
+        slew, unity, feedthrough, dead = unpack(points)
+        columns = [(slew, unity, feedthrough, dead, step["start"], step["final"]) for step in steps]
+        settings = [np.concatenate([column[k] * np.ones(len(points)) for column in columns]) for k in range(6)]
+        out = step_responses(settings[0], settings[1], pole2_hz, settings[2], settings[3], settings[4],
+                             settings[5], count, indices)
+        total = np.zeros(len(points))
+        for k, step in enumerate(steps):
+            model = out[:, k * len(points):(k + 1) * len(points)] - step["final"]
+            total += np.sum(((model - errors[:, [k]]) / weights[:, [k]]) ** 2, axis=0)
+        return np.where(inside & np.isfinite(total), total, math.inf)
 
     tau = tail_time_constant(steps)
     unity = 1 / (2 * math.pi * tau) if tau else unity_hz
     start = [math.log(initial_slew(record, steps)), math.log(unity), 0.3, math.log(1e-9)]
-    best, _ = nelder_mead(cost, start, [0.3, 0.2, 0.1, 0.5], iterations=600)
-    slew, unity, feedthrough, dead = unpack(best)
+    best, _ = pattern_search(cost, start, [0.3, 0.2, 0.1, 0.5])
+    slew, unity, feedthrough, dead = (float(value[0]) for value in unpack(best))
     return {
         "slew_v_s": slew,
         "unity_hz": unity,
@@ -268,7 +349,7 @@ def fit_settling(record, vdd, pole2_hz, unity_hz):
 
 
 def hold_parameters(record):
-    """Hold gain and offset from the two held samples of the step run."""
+    """Hold gain and offset from the two held samples of the half-scale step."""
     plates = [measure.value_at(record, "out", before) for before, _ in HOLD_SAMPLES]
     held = [measure.value_at(record, "held", after) for _, after in HOLD_SAMPLES]
     if abs(plates[0] - plates[1]) < 0.5:

@@ -47,16 +47,20 @@ def bench(text):
             if re.match(r"^[xc]", line, re.IGNORECASE)}
 
 
-def expected_in_bench(name, words):
+# the model's block run drives the trim pins that its operating points use
+BLOCK_TRIMS = dict(zip(TRIM_PINS, ("t4", "t3", "zero", "zero", "zero", "h1", "h0")))
+
+
+def expected_in_bench(name, words, trims=None):
     """A top-cell line as the loop bench must restate it."""
     nets = ["0" if word == "vss" else word for word in words]
     if name == "xamp":
         nets = [OPENED.get(word, word) if index in (2, 3) else word for index, word in enumerate(nets)]
-        nets = ["trimlo" if word in TRIM_PINS else word for word in nets]
+        nets = [(trims or {}).get(word, "trimlo") if word in TRIM_PINS else word for word in nets]
     return nets
 
 
-def compare(top_text, bench_text):
+def compare(top_text, bench_text, trims=None):
     top, loop = top_cell(top_text), bench(bench_text)
     if not top:
         raise ValueError("no ocavo_drive subcircuit found")
@@ -64,7 +68,7 @@ def compare(top_text, bench_text):
     for name, words in top.items():
         if name not in loop:
             problems.append(f"{name} missing from the loop bench")
-        elif loop[name] != expected_in_bench(name, words):
+        elif loop[name] != expected_in_bench(name, words, trims):
             problems.append(f"{name}: top cell {' '.join(words)}, loop bench {' '.join(loop[name])}")
     return problems
 
@@ -73,6 +77,13 @@ def test_loop_bench_restates_the_top_cell():
     top = open(os.path.join(ROOT, "cells", "ocavo_drive.spice")).read()
     loop = open(os.path.join(ROOT, "benches", "loop.sp")).read()
     assert compare(top, loop) == []
+
+
+def test_model_block_run_restates_the_top_cell():
+    top = open(os.path.join(ROOT, "cells", "ocavo_drive.spice")).read()
+    blocks = open(os.path.join(ROOT, "model", "blocks.sp")).read()
+    assert compare(top, blocks, BLOCK_TRIMS) == []
+    assert compare(top, blocks)
 
 
 TOP = """.subckt ocavo_drive inp inn vcm en chop track reset trim4 trim3 trim2 trim1 trim0 half1 half0

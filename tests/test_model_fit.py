@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from ocavo import model_bench, model_fit
+from ocavo import measure, model_bench, model_fit
 from ocavo.measure import MeasureError
 
 VDD = 1.8
@@ -71,21 +71,39 @@ def test_dead_time_delays_the_step():
     assert not early[1198] <= late[1200] <= early[1202]
 
 
-def step_record(slew, unity, pole2, feedthrough, dead):
-    """A step run whose plates follow the model exactly, with both held samples."""
-    time = np.arange(0, 2.78e-6, 0.1e-9)
-    chop = np.where((time > 0.20005e-6) & (time < 1.40005e-6), VDD, 0.0)
-    out = np.full_like(time, -0.8)
-    for edge, start, final in ((0.20005e-6, -0.8, 0.8), (1.40005e-6, 0.8, -0.8)):
-        response = model_fit.step_response(slew, unity, pole2, feedthrough, dead, start, final, 1.2e-6)
+HALF_EDGES = (20.05e-9, 170.05e-9)
+FULL_EDGES = (0.20005e-6, 1.40005e-6)
+
+
+def plates(slew, unity, pole2, feedthrough, dead, time, edges, swing):
+    """Plate voltage of a model that reverses from -swing to +swing and back."""
+    out = np.full_like(time, -swing)
+    for edge, start, final in ((edges[0], -swing, swing), (edges[1], swing, -swing)):
+        response = model_fit.step_response(slew, unity, pole2, feedthrough, dead, start, final, 1.05e-6)
         after = time >= edge
         index = np.clip(np.round((time[after] - edge) / model_fit.STEP_S).astype(int) - 1, 0, len(response) - 1)
         out[after] = response[index]
+    return out
+
+
+def step_record(slew, unity, pole2, feedthrough, dead):
+    """A block run's half-scale step whose plates follow the model exactly,
+    with both held samples."""
+    time = np.arange(0, 540e-9, 0.1e-9)
+    chop = np.where(((time > HALF_EDGES[0]) & (time < HALF_EDGES[1])) | (time > 360.05e-9), VDD, 0.0)
+    out = plates(slew, unity, pole2, feedthrough, dead, time, HALF_EDGES, 0.4)
+    out[(time > 370e-9) & (time < 520e-9)] = 0.4
     held = np.zeros_like(time)
-    held[time > 2.46e-6] = -0.94 * -0.8 + 1e-4
-    held[time > 2.76e-6] = -0.94 * 0.8 + 1e-4
-    out[(time > 2.5e-6) & (time < 2.76e-6)] = 0.8
+    held[time > 330e-9] = -0.94 * -0.4 + 1e-4
+    held[time > 520e-9] = -0.94 * 0.4 + 1e-4
     return {"time": time, "chop": chop, "out": out, "held": held}
+
+
+def judged_record(slew, unity, pole2, feedthrough, dead):
+    """The step run's full-scale reversal, from a model."""
+    time = np.arange(0, 2.45e-6, 0.1e-9)
+    chop = np.where((time > FULL_EDGES[0]) & (time < FULL_EDGES[1]), VDD, 0.0)
+    return {"time": time, "chop": chop, "out": plates(slew, unity, pole2, feedthrough, dead, time, FULL_EDGES, 0.8)}
 
 
 def test_fit_recovers_a_known_settling():
@@ -93,10 +111,89 @@ def test_fit_recovers_a_known_settling():
     fitted, steps = model_fit.fit_settling(record, VDD, 300e6, 60e6)
     assert fitted["slew_v_s"] == pytest.approx(120e6, rel=0.05)
     assert fitted["unity_hz"] == pytest.approx(45e6, rel=0.05)
-    for step in steps:
+    assert [step["final"] for step in steps] == pytest.approx([0.4, -0.4], abs=1e-6)
+
+
+def test_half_scale_fit_predicts_the_full_scale_reversal():
+    # the slow cold corner: the full-scale reversal slews for half its 40 ns,
+    # the half-scale step for a quarter
+    truth = (68e6, 38.4e6, 365.7e6, 0.3, 1.7e-9)
+    fitted, _ = model_fit.fit_settling(step_record(*truth), VDD, 365.7e6, 61.7e6)
+    transistor = [error * 1e3 for error in model_fit.judged_errors(judged_record(*truth), VDD)]
+    model = []
+    for start, final in ((-0.8, 0.8), (0.8, -0.8)):
         out = model_fit.step_response(fitted["slew_v_s"], fitted["unity_hz"], fitted["pole2_hz"],
-                                      fitted["feedthrough"], fitted["dead_s"], step["start"], step["final"], 50e-9)
-        assert model_fit.model_error_at(out, 40e-9, step["final"]) == pytest.approx(step["at_40"], abs=2e-5)
+                                      fitted["feedthrough"], fitted["dead_s"], start, final, 50e-9)
+        model.append(model_fit.model_error_at(out, 40e-9, final) * 1e3)
+    assert transistor[0] == pytest.approx(-0.26, abs=0.02)
+    assert model == pytest.approx(transistor, rel=0.1)
+
+
+# ---------------------------------------------------------------------------
+# agreement
+# ---------------------------------------------------------------------------
+
+AGREEMENT_MV = 0.3      # the specification's model agreement
+
+
+def test_judged_errors_of_a_known_reversal():
+    record = judged_record(1e15, 5e9, 50e9, 0.0, 0.0)
+    time = record["time"]
+    out = np.full_like(time, -0.8)
+    out[time > FULL_EDGES[0]] = 0.8 - 0.5e-3
+    out[time > FULL_EDGES[0] + 45e-9] = 0.8
+    out[time > FULL_EDGES[1]] = -0.8 + 0.2e-3
+    out[time > FULL_EDGES[1] + 45e-9] = -0.8
+    record["out"] = out
+    crossing, straightening = model_fit.judged_errors(record, VDD)
+    assert crossing == pytest.approx(-0.5e-3, abs=1e-7)
+    assert straightening == pytest.approx(0.2e-3, abs=1e-7)
+
+
+def test_judged_errors_refuse_the_fitted_record():
+    with pytest.raises(MeasureError):
+        model_fit.judged_errors(step_record(120e6, 45e6, 300e6, 0.0, 1e-9), VDD)
+
+
+def test_judged_errors_need_both_edges():
+    record = judged_record(120e6, 45e6, 300e6, 0.0, 1e-9)
+    record["chop"] = np.where(record["time"] > FULL_EDGES[0], VDD, 0.0)
+    with pytest.raises(MeasureError):
+        model_fit.judged_errors(record, VDD)
+
+
+def test_a_model_that_settles_at_once_fails_the_agreement():
+    # plates that settle as the transistors at ss, -40 C, with about 0.5 mV
+    # left at 40 ns
+    transistor = [error * 1e3 for error in model_fit.judged_errors(
+        judged_record(58e6, 38.4e6, 365.7e6, 0.3, 1.7e-9), VDD)]
+    assert 0.4 < abs(measure.worst(transistor)) < 0.6
+    instant = []
+    for start, final in ((-0.8, 0.8), (0.8, -0.8)):
+        out = model_fit.step_response(1e15, 1e9, 10e9, 0.0, 0.0, start, final, 50e-9)
+        instant.append(model_fit.model_error_at(out, 40e-9, final) * 1e3)
+    assert instant == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert model_fit.settle_gap_mv(instant, transistor) > AGREEMENT_MV
+
+
+@pytest.mark.parametrize("corner, transistor_mv", [
+    ("tt_27C_1v80", 0.053), ("ff_85C_1v89", 0.094), ("ss_85C_1v71", 0.205), ("ss_m40C_1v71", 0.521)])
+def test_instant_model_against_the_recorded_corner_errors(corner, transistor_mv):
+    # transistor errors of the run of ee4caf4; only ss -40 C tells an
+    # instant model from a fair one
+    gap = model_fit.settle_gap_mv([0.0, 0.0], [transistor_mv, -0.5 * transistor_mv])
+    assert gap == pytest.approx(transistor_mv)
+    assert (gap > AGREEMENT_MV) == (corner == "ss_m40C_1v71")
+
+
+def test_settle_gap_takes_the_worse_edge_with_signs():
+    assert model_fit.settle_gap_mv([0.1, 0.5], [0.1, 0.1]) == pytest.approx(0.4)
+    assert model_fit.settle_gap_mv([0.5, 0.1], [0.1, 0.1]) == pytest.approx(0.4)
+    assert model_fit.settle_gap_mv([0.2, 0.0], [-0.2, 0.0]) == pytest.approx(0.4)
+    with pytest.raises(MeasureError):
+        model_fit.settle_gap_mv([0.1], [0.1, 0.1])
+    with pytest.raises(MeasureError):
+        model_fit.settle_gap_mv([], [])
 
 
 def test_hold_gain_and_offset():
@@ -108,7 +205,7 @@ def test_hold_gain_and_offset():
 
 def test_hold_needs_two_states():
     record = step_record(120e6, 45e6, 300e6, 0.2, 1e-9)
-    record["out"][record["time"] > 2.5e-6] = -0.8
+    record["out"][record["time"] > 370e-9] = -0.4
     with pytest.raises(MeasureError):
         model_fit.hold_parameters(record)
 
@@ -148,6 +245,20 @@ def test_static_rejects_a_wrong_gain_or_step():
         model_fit.static_parameters(static_figures(step=-0.5e-3))
 
 
+@pytest.mark.parametrize("name", ["code_p8_v", "code_m8_v", "cell_low_v", "cell_high_v"])
+def test_static_rejects_a_lopsided_pair(name):
+    # an operating point that fell back to code 0 on one side only
+    figures = static_figures()
+    figures[name] = figures["straight_v"]
+    with pytest.raises(MeasureError):
+        model_fit.static_parameters(figures)
+    figures = static_figures()
+    figures[name] = figures["straight_v"] + 1.3 * (figures[name] - figures["straight_v"])
+    model_fit.static_parameters(static_figures())
+    with pytest.raises(MeasureError):
+        model_fit.static_parameters(figures)
+
+
 def test_sampled_noise():
     kt_c = 2 * model_fit.BOLTZMANN * 300.15 / 1e-12
     assert model_fit.sampled_noise_v(300e-6, 1.0, 27) == pytest.approx(math.sqrt(300e-6 ** 2 + kt_c))
@@ -177,7 +288,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 
 def test_initial_slew_of_a_step_slower_than_the_track_phase():
-    # 10 V/us moves 1.6 V in 160 ns, four times the track phase
+    # 10 V/us moves 0.8 V in 80 ns, twice the track phase
     record = step_record(10e6, 45e6, 300e6, 0.0, 0.0)
     _, steps = model_fit.transistor_steps(record, VDD)
     assert model_fit.initial_slew(record, steps) == pytest.approx(10e6, rel=0.05)
@@ -185,9 +296,63 @@ def test_initial_slew_of_a_step_slower_than_the_track_phase():
 
 def test_initial_slew_needs_the_plates_to_move():
     record = step_record(120e6, 45e6, 300e6, 0.0, 0.0)
-    record["out"] = np.full_like(record["out"], -0.8)
+    record["out"] = np.full_like(record["out"], -0.4)
     _, steps = model_fit.transistor_steps(record, VDD)
     for step in steps:
-        step["final"] = step["start"] + 1.6
+        step["final"] = step["start"] + 0.8
     with pytest.raises(model_fit.MeasureError):
         model_fit.initial_slew(record, steps)
+
+
+# ---------------------------------------------------------------------------
+# block run log and the die's worst temperature
+# ---------------------------------------------------------------------------
+
+def block_log(tmp_path, temperatures, skip=None, extra=""):
+    lines = ["Circuit: * blocks", "Note: some ngspice chatter = here and there"]
+    for k, celsius in enumerate(temperatures):
+        lines.append(f"celsius = {celsius}")
+        for n, name in enumerate(model_bench.BLOCK_FIGURES):
+            if (celsius, name) != skip:
+                lines.append(f"{name} = {k + 0.001 * n:.6e}")
+    path = tmp_path / "blocks.log"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_block_sections_by_temperature(tmp_path):
+    sections = model_bench.block_sections(block_log(tmp_path, ["27", "-40", "85"]), (27, -40, 85))
+    assert list(sections) == [27.0, -40.0, 85.0]
+    assert sections[-40.0]["straight_v"] == pytest.approx(1.0)
+    assert sections[85.0]["noise_uv"] == pytest.approx(2 + 0.001 * (len(model_bench.BLOCK_FIGURES) - 1))
+
+
+def test_block_sections_reject_a_wrong_or_short_log(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(block_log(tmp_path, ["27", "85", "-40"]), (27, -40, 85))
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(block_log(tmp_path, ["27", "-40"]), (27, -40, 85))
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(block_log(tmp_path, ["27", "-40", "85"], skip=("-40", "noise_uv")),
+                                   (27, -40, 85))
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(block_log(tmp_path, ["27"], extra="driven_v = 0.5\n"), (27,))
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(block_log(tmp_path, ["27"], extra="celsius = 85\nnoise_uv = nan\n"), (27, 85))
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(tmp_path / "none.log", (27,))
+
+
+def test_block_sections_need_the_celsius_line_first(tmp_path):
+    path = tmp_path / "blocks.log"
+    path.write_text("straight_v = 1e-3\ncelsius = 27\n")
+    with pytest.raises(MeasureError):
+        model_bench.block_sections(path, (27,))
+
+
+def test_die_takes_its_worst_temperature():
+    assert model_bench.worst_sndr({27: 57.5, -40: 56.2, 85: 58.0}) == pytest.approx(56.2)
+    assert model_bench.worst_sndr({27: 56.2, -40: 57.5, 85: 58.0}) == pytest.approx(56.2)
+    assert model_bench.worst_sndr({27: 58.0, -40: 57.5, 85: 56.2}) == pytest.approx(56.2)
+    with pytest.raises(MeasureError):
+        model_bench.worst_sndr({27: 57.5, 85: 58.0})

@@ -81,3 +81,30 @@ def test_incoherent_or_empty_spectra_fail():
         sndr.sndr_db(np.zeros(COUNT), CYCLES)
     with pytest.raises(MeasureError):
         sndr.sndr_db(tone(0.5)[:8], 1)
+
+
+def chopped_record(offset, noise, seed=3, hold_gain=0.943):
+    """Codes of a -1 dBFS tone through a random chopper, an input-referred
+    offset after it, the hold's charge sharing and white noise at the held
+    node, as the model's trimmed records hold them."""
+    rng = np.random.default_rng(seed)
+    sign = rng.choice([-1.0, 1.0], COUNT)
+    held = hold_gain * (sign * tone(FULL_SCALE * 10 ** (-1 / 20)) + offset) + rng.normal(0, noise, COUNT)
+    return quantize(held), (sign < 0).astype(int)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.41e-3, 0.8e-3])
+def test_residual_offset_of_a_trimmed_die(offset):
+    # quantization and 322 uV of held noise, as at tt; an offset that the
+    # trim leaves spreads into white error after demodulation
+    signal = (0.943 * FULL_SCALE * 10 ** (-1 / 20)) ** 2 / 2
+    error = sndr.LSB_V ** 2 / 12 + 322e-6 ** 2 + (0.943 * offset) ** 2
+    codes, tags = chopped_record(offset, 322e-6)
+    assert sndr.sndr_db(sndr.demodulate(codes, tags), CYCLES) == pytest.approx(10 * math.log10(signal / error),
+                                                                               abs=0.3)
+
+
+def test_trimmed_die_limit_lies_between_the_two_offsets():
+    low = sndr.sndr_db(sndr.demodulate(*chopped_record(0.41e-3, 322e-6)), CYCLES)
+    high = sndr.sndr_db(sndr.demodulate(*chopped_record(0.8e-3, 322e-6)), CYCLES)
+    assert high < 56 < low
