@@ -33,7 +33,42 @@ set num_threads=1
 * back to a transient one
 option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) i(vdd)
-tran 1n 3.55u 0 0.9n
+
+* Steps near each sampling instant keep ngspice's own tolerance for decks
+* with XSPICE devices (TRTOL 1), and the rest of the run takes a 20 times
+* looser one. The held voltage is set in the 20 ns from 4 ns before the
+* instant, and an error made elsewhere dies out before the next instant.
+* ngspice reads xtrtol again at every resume.
+let k = 0
+while k < 34
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 3.55u 0 2.4n
+let k = 0
+let tight = 0
+while k < 68
+  let now = time[length(time) - 1]
+  if now > 3.55u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 34
+  echo "Error: $&tight of 34 sampling windows ran at the tight tolerance"
+end
 meas tran idd avg i(vdd) from=0.3u to=3.5u
 let idd_ma = -idd * 1000
 echo "idd_ma = $&idd_ma"

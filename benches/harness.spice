@@ -35,9 +35,10 @@ avalid  osc_ctl valid strobe
 * pulse-driven switches, because each pulse corner is a breakpoint that cuts
 * the step to a few ps. The gates start with the first sample.
 
-* Every deck that includes the harness runs with a 0.9 ns maximum step. A
-* 1 ns step from a clock edge lands exactly on the controller's next output
-* change, which once failed to converge.
+* Every deck that includes the harness keeps its maximum step under half the
+* 5 ns clock period, because a 4.9 ns step slipped the clock oscillator by a
+* cycle. A step of exactly 1 ns from a clock edge lands on the controller's
+* next output change, which once failed to converge.
 
 * phase in ns after each sampling instant
 bph     ph 0 v = time * 1e9 - 57.5 - 100 * floor((time * 1e9 - 57.5) / 100)

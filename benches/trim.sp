@@ -48,8 +48,44 @@ option klu
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
+* Steps near each sampling instant keep ngspice's own tolerance for decks
+* with XSPICE devices (TRTOL 1), and the rest of every run takes a 20 times
+* looser one. The held voltage is set in the 20 ns from 4 ns before the
+* instant, and an error made elsewhere dies out before the next instant.
+* ngspice reads xtrtol again at every resume. A reset drops the stops and
+* the saves, so each run sets them again.
+
 * trim at 27 C
-tran 1n 13.9u 0 0.9n
+let k = 0
+while k < 138
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 13.9u 0 2.4n
+let k = 0
+let tight = 0
+while k < 276
+  let now = time[length(time) - 1]
+  if now > 13.9u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 138
+  echo "Error: $&tight of 138 sampling windows ran at the tight tolerance"
+end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_27.txt v(track) v(chop) held x v(done) v(ok)
@@ -77,7 +113,38 @@ alterparam tv0=$&b0
 
 reset
 option temp=-40
-tran 1n 1.8u 0 0.9n
+save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+let k = 0
+while k < 17
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 1.8u 0 2.4n
+let k = 0
+let tight = 0
+while k < 34
+  let now = time[length(time) - 1]
+  if now > 1.8u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 17
+  echo "Error: $&tight of 17 sampling windows ran at the tight tolerance"
+end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_m40.txt v(track) v(chop) held x
@@ -91,7 +158,38 @@ echo "code_m40 = $&code_m40"
 
 reset
 option temp=85
-tran 1n 1.8u 0 0.9n
+save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn) v(done) v(ok)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+let k = 0
+while k < 17
+  let opens = 153.5e-9 + 100e-9 * k
+  let closes = opens + 20e-9
+  stop when time = $&opens
+  stop when time = $&closes
+  let k = k + 1
+end
+set xtrtol=20
+tran 1n 1.8u 0 2.4n
+let k = 0
+let tight = 0
+while k < 34
+  let now = time[length(time) - 1]
+  if now > 1.8u - 1p
+    break
+  end
+  let phase = now - 153.5e-9 - 100e-9 * floor((now - 153.5e-9) / 100e-9 + 0.5)
+  if abs(phase) < 1e-9
+    set xtrtol=1
+    let tight = tight + 1
+  else
+    set xtrtol=20
+  end
+  resume
+  let k = k + 1
+end
+if tight < 17
+  echo "Error: $&tight of 17 sampling windows ran at the tight tolerance"
+end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)
 wrdata trim_85.txt v(track) v(chop) held x
