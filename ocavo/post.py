@@ -132,6 +132,7 @@ def thd_samples(folder, vdd=None):
     vdd = vdd or supply(folder)
     record = measure.read_wrdata(os.path.join(folder, "thd.txt"), ["track", "chop", "held", "x"])
     instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY, start=REST_START)
+    check_grid(instants)
     rest = held[instants < TONE_START][:REST_SAMPLES]
     if len(rest) < REST_SAMPLES:
         raise MeasureError(f"{len(rest)} samples at rest, {REST_SAMPLES} needed")
@@ -141,6 +142,24 @@ def thd_samples(folder, vdd=None):
         raise MeasureError(f"{len(held)} tone samples, {TONE_SAMPLES} needed")
     offset = float(np.mean(rest))
     return offset, sign * (held - offset)
+
+
+# The controller's sampling instants lie 157.5 ns + 100 ns k after its reset,
+# plus the output delay. A time step longer than half the 5 ns clock period
+# once slipped the clock oscillator by a cycle, which moves every later
+# instant by 5 ns.
+SAMPLE_PERIOD = 100e-9
+FIRST_INSTANT = 157.5e-9
+GRID_TOLERANCE = 2.5e-9
+
+
+def check_grid(instants):
+    """Fail a record whose sampling instants left the controller's grid."""
+    phase = (np.asarray(instants, float) - FIRST_INSTANT) / SAMPLE_PERIOD
+    drift = np.abs(phase - np.round(phase)) * SAMPLE_PERIOD
+    if len(drift) and drift.max() > GRID_TOLERANCE:
+        raise MeasureError(f"a sampling instant lies {drift.max() * 1e9:.2f} ns off the 100 ns grid, "
+                           "so the controller's clock slipped")
 
 
 # ---------------------------------------------------------------------------
@@ -217,6 +236,7 @@ def trim(folder):
     record = measure.read_wrdata(os.path.join(folder, "trim_27.txt"),
                                  ["track", "chop", "held", "x", "done", "ok"])
     instants, held, sign, x = measure.held_samples(record, vdd, READOUT_DELAY)
+    check_grid(instants)
     finished = measure.rising_edges(record["time"], record["done"], vdd / 2)
     if len(finished) == 0 or finished[0] > TRIMMED_27_WINDOW[0]:
         raise MeasureError("the trim did not finish before its offset was measured")
@@ -241,6 +261,7 @@ def trim(folder):
     for name in ("m40", "85"):
         record = measure.read_wrdata(os.path.join(folder, f"trim_{name}.txt"), ["track", "chop", "held", "x"])
         instants, held, sign, _ = measure.held_samples(record, vdd, READOUT_DELAY)
+        check_grid(instants)
         reloaded = window(instants, RELOADED_WINDOW, minimum=OFFSET_SAMPLES)[:OFFSET_SAMPLES]
         offset, reversing = measure.balanced_offset_mv(held[reloaded], sign[reloaded], gain)
         emit(f"offset_{name}_mv", abs(offset))

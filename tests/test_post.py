@@ -86,11 +86,12 @@ def test_loop_missing_record_fails(tmp_path):
 # trim
 # ---------------------------------------------------------------------------
 
-def trim_record(windows, gain=0.94, chop_pattern=None, end=13.9e-6, done_at=None):
+def trim_record(windows, gain=0.94, chop_pattern=None, end=13.9e-6, done_at=None, slip_after=None):
     """Held samples on the sequencer's grid.
 
     windows map (start, stop) to an input-referred offset, a DC input and
-    optionally a part of the offset that reverses with chop.
+    optionally a part of the offset that reverses with chop. From
+    slip_after on, every sample comes one clock period early.
     """
     time = np.arange(0, end, 0.5e-9)
     track = np.zeros_like(time)
@@ -100,6 +101,8 @@ def trim_record(windows, gain=0.94, chop_pattern=None, end=13.9e-6, done_at=None
     count = int((end - 117.5e-9) // 100e-9)
     for k in range(count):
         start = 117.5e-9 + k * 100e-9
+        if slip_after is not None and start > slip_after:
+            start -= 5e-9
         instant = start + 40e-9
         bit = chop_pattern[k % len(chop_pattern)] if chop_pattern else 0
         sign = -1 if bit else 1
@@ -126,12 +129,12 @@ NINE_CROSSED = [1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1]
 
 
 def write_trim(folder, untrimmed, trimmed, cold, hot, codes=(5, 5, 5), reversing=(0.0, 0.0, 0.0, 0.0),
-               patterns=(BALANCED, BALANCED, BALANCED)):
+               patterns=(BALANCED, BALANCED, BALANCED), slip_after=None):
     """Records of the three runs; reversing holds d of the untrimmed, 27, -40 and 85 C windows."""
     time, columns = trim_record({(0.2e-6, 1.8e-6): (untrimmed, 0.0, reversing[0]),
                                  (1.8e-6, 12.85e-6): (trimmed, 0.0, reversing[1]),
                                  (12.85e-6, 13.9e-6): (trimmed, 0.4, reversing[1])},
-                                chop_pattern=patterns[0], end=13.9e-6, done_at=11.2e-6)
+                                chop_pattern=patterns[0], end=13.9e-6, done_at=11.2e-6, slip_after=slip_after)
     write_columns(folder / "trim_27.txt", time,
                   [columns[name] for name in ("track", "chop", "held", "x", "done", "ok")])
     for name, offset, part, pattern in (("m40", cold, reversing[2], patterns[1]),
@@ -173,6 +176,64 @@ def test_trim_missing_code_line_fails(tmp_path):
     (tmp_path / "run.log").write_text("code_27 = 5\ncode_85 = 5\n")
     with pytest.raises(MeasureError):
         post.trim(str(tmp_path))
+
+
+def test_trim_slipped_clock_fails(tmp_path):
+    write_trim(tmp_path, untrimmed=1e-3, trimmed=0.0, cold=0.0, hot=0.0, slip_after=5e-6)
+    with pytest.raises(MeasureError):
+        post.trim(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# thd
+# ---------------------------------------------------------------------------
+
+def write_thd(folder, offset=0.3e-3, harmonic=1e-3, slip_after=None):
+    """A -1 dBFS tone of 13 cycles in 128 samples with a second harmonic, chopped."""
+    time, columns = trim_record({}, gain=1.0, chop_pattern=NINE_CROSSED, end=14.95e-6, slip_after=slip_after)
+    track, chop = columns["track"], columns["chop"]
+    held = np.zeros_like(time)
+    x = np.zeros_like(time)
+    falls = np.nonzero((track[:-1] > VDD / 2) & (track[1:] <= VDD / 2))[0] + 1
+    edges = list(falls) + [len(time)]
+    for k, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):
+        phase = 2 * np.pi * 13 / 128 * (k - 20)
+        value = 0.713 * (np.sin(phase) + harmonic * np.sin(2 * phase)) if time[begin] > 2.1e-6 else 0.0
+        sign = -1.0 if chop[begin] > VDD / 2 else 1.0
+        held[begin:end] = sign * value + offset
+        x[begin:end] = value
+    write_columns(folder / "thd.txt", time, [track, chop, held, x])
+
+
+@pytest.mark.parametrize("harmonic, expected", [(1e-3, -60.0), (1e-2, -40.0)])
+def test_thd_known_second_harmonic(tmp_path, capsys, harmonic, expected):
+    write_thd(tmp_path, harmonic=harmonic)
+    post.thd(str(tmp_path))
+    printed = figures(capsys)
+    assert printed["offset_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert printed["thd_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_slipped_clock_fails(tmp_path):
+    write_thd(tmp_path, slip_after=8e-6)
+    with pytest.raises(MeasureError):
+        post.thd(str(tmp_path))
+
+
+def test_thd_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.thd(str(tmp_path))
+
+
+@pytest.mark.parametrize("shift, fails", [(1.2e-9, False), (-1.2e-9, False), (4e-9, True), (-4e-9, True)])
+def test_grid_check_in_both_directions(shift, fails):
+    instants = 157.5e-9 + 100e-9 * np.arange(20)
+    instants[12:] += shift
+    if fails:
+        with pytest.raises(MeasureError):
+            post.check_grid(instants)
+    else:
+        post.check_grid(instants)
 
 
 # ---------------------------------------------------------------------------
