@@ -179,11 +179,14 @@ switches are conductances with smooth gates in time, and valid is a second
 digital clock, so the stand-in adds no breakpoints to the transient. It still
 loads the macro as a SAR does: after each sampling instant the DAC plates go
 to vcm for the readout and then to a rail by the sample's sign, through
-1 kΩ, and each comparator plate carries 30 fF. These benches keep the
-ngspice defaults with KLU and a 0.9 ns maximum step, because a 1 ns step from
-a clock edge lands exactly on the controller's next output change, which
-once failed to converge in the startup bench. The other benches keep a 1 ns
-maximum step.
+1 kΩ, and each comparator plate carries 30 fF. These benches use KLU. The
+function, thd and trim benches take tight time steps only around each
+sampling instant, as described at the end of this section, with a 2.4 ns
+maximum step. The wake and startup benches keep the ngspice defaults with a
+0.9 ns maximum step. A step longer than half the 5 ns clock period can slip
+the clock oscillator by a cycle, and a step of exactly 1 ns from a clock edge
+lands on the controller's next output change, which once failed to converge
+in the startup bench. The other benches keep a 1 ns maximum step.
 
 Table 5 lists the benches with the time of one run in the whole sign-off of
 commit ee4caf4 (`.ci/run` in a fresh clone with an empty HOME on an idle
@@ -221,17 +224,6 @@ this file's history came from a machine that ran the same benches about
 this run would take about 44 minutes and 220 core-minutes, over both limits,
 so the limits hold on a machine of this speed only.
 
-The time steps are set by the truncation error, with ngspice's TRTOL cut to 1
-because the decks hold XSPICE devices. Trial runs of the first 2.2 µs of the
-trim deck of mismatch sample 1 at tt (commit 5914ea4, extracted amplifier,
-other blocks schematic) weighed the looser
-settings against a run at RELTOL 1e-4. The defaults moved the held samples
-by at most 0.6 µV. XTRTOL of 7 halved the time and moved them by up to
-32 µV, and CHGTOL of 1e-13 cut the time by 27% over the whole trim run but
-moved its chopped gain error from 382 to 353 ppm. RELTOL of 2e-3 moved the
-samples by 7 µV. A larger maximum step (2.4 or 4.9 ns) saved 11 to 15% and
-moved them by 2 to 3.5 µV. The defaults were kept.
-
 Table 6 compares the figures at tt of the changed benches with runs of
 commit aad954d. Trim figures are those of mismatch sample 1, and both trim
 columns are read with the balanced mean.
@@ -261,3 +253,48 @@ converged and read 0.0028, 0.133 and 0.0047 mV. The powerup bench read at most
 0.0005 mV at the three corners other than tt, and 697 mV at tt and 735 mV at
 ss and -40 °C with the start-up fault planted. At 85 °C the faulty bias still
 starts, so the fault shows at tt and -40 °C only.
+
+The time steps are set by the truncation error, and ngspice cuts TRTOL to 1
+in decks that hold XSPICE devices. Most steps fall in the few nanoseconds
+after the macro's own edges, but the held voltage is set only around each
+sampling instant, when track falls and the DAC plates go to vcm for the
+readout. An error made after the other edges dies out before the next
+instant. The function, thd and trim decks therefore stop 4 ns before each
+instant and again 16 ns after it, and resume with XTRTOL 1 inside that
+window and XTRTOL 20 outside it, because ngspice reads XTRTOL again at every
+resume. A run in which any window missed the tight setting prints an error,
+which voids it, and the trim and thd figures fail a record whose sampling
+instants leave the 100 ns grid, as a slipped clock would make them.
+
+Trial runs of the first 2.2 µs of the trim deck of mismatch sample 1 at tt
+(commit 662754a, extracted amplifier, other blocks schematic) weighed each
+setting against a run at RELTOL 1e-4. Their cost is given in Newton
+iterations, because the CPU time of one run moved by up to 15% with the load
+of the host. Table 7 lists the largest change of any of the run's 21 held
+samples.
+
+Table 7. Tolerance settings on the first 2.2 µs of the trim deck
+
+| Setting | Newton iterations | Largest change against RELTOL 1e-4 |
+|---------|-------------------|------------------------------------|
+| defaults, 0.9 ns maximum step | 37391 (100%) | 1.2 µV |
+| RELTOL 1e-4 | 74452 (199%) | |
+| maximum step 2.4 ns | 95% | 2.9 µV |
+| maximum step 4.9 ns | 97% | 51 µV, the clock slipped by a cycle |
+| CHGTOL 3e-14 | 81% | 2.6 µV |
+| XTRTOL 2 | 82% | 5.5 µV |
+| XTRTOL 7 | 56% | 30 µV |
+| XTRTOL 20, 4.9 ns | 31% | 63 µV |
+| CHGTOL 1e-13, 4.9 ns | 57% | 19 µV |
+| XTRTOL 7, CHGTOL 1e-13, RELTOL 2e-3, 4.9 ns | 25% | 80 µV |
+| windows at XTRTOL 1, XTRTOL 20 outside, 2.4 ns (used) | 21531 (58%) | 0.8 µV |
+| the same with a 0.9 ns maximum step | 64% | 0.8 µV |
+| the same with a 4.9 ns maximum step | 56% | 0.9 µV |
+| windows from 1 ns before to 6 ns after, 4.9 ns | 54% | 1.2 µV |
+| windows, XTRTOL 7 outside, 4.9 ns | 65% | 0.9 µV |
+| windows, XTRTOL 50 outside, 4.9 ns | 33% | 614 µV |
+| windows, XTRTOL 20 outside, 9.9 ns | 44% | 10.9 mV |
+| windows, 2.4 ns, with device bypass | 57% | 110 µV |
+
+The windows cost little accuracy because the breakpoint 4 ns before each
+instant restarts the steps small ahead of the falling edge of track.
