@@ -181,9 +181,9 @@ loads the macro as a SAR does: after each sampling instant the DAC plates go
 to vcm for the readout and then to a rail by the sample's sign, through
 1 kΩ, and each comparator plate carries 30 fF. These benches use KLU. The
 function, thd and trim benches take tight time steps only around each
-sampling instant, as described at the end of this section, with a 2.4 ns
-maximum step. The wake and startup benches keep the ngspice defaults with a
-0.9 ns maximum step. A step longer than half the 5 ns clock period can slip
+sampling instant, as described at the end of this section. Function and thd
+run with a 2.4 ns maximum step, and trim, wake and startup with 0.9 ns. Wake
+and startup keep the ngspice defaults. A step longer than half the 5 ns clock period can slip
 the clock oscillator by a cycle, and a step of exactly 1 ns from a clock edge
 lands on the controller's next output change, which once failed to converge
 in the startup bench. The other benches keep a 1 ns maximum step.
@@ -298,3 +298,12 @@ Table 7. Tolerance settings on the first 2.2 µs of the trim deck
 
 The windows cost little accuracy because the breakpoint 4 ns before each
 instant restarts the steps small ahead of the falling edge of track.
+
+The trim deck keeps a 0.9 ns maximum step, because the search decides on the
+stand-in's hold copy and not on the plates. The copy follows the plates with
+a 250 ps time constant, and its charge lies below ngspice's charge tolerance,
+so the truncation error never limits its steps. With 2.4 ns steps the copy
+rang and settled up to 0.12 mV away from the plates, and in a whole
+sign-off run mismatch sample 5 took code 2 instead of 1 from a sum that
+reads exactly zero at 0.9 ns. The held samples on the plates were within
+1 µV of the baseline's in that run.
