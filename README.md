@@ -303,7 +303,7 @@ The trim deck keeps a 0.9 ns maximum step, because the search decides on the
 stand-in's hold copy and not on the plates. The copy follows the plates with
 a 250 ps time constant, and its charge lies below ngspice's charge tolerance,
 so the truncation error never limits its steps. With 2.4 ns steps the copy
-rang and settled up to 0.12 mV away from the plates, and in a whole
-sign-off run mismatch sample 5 took code 2 instead of 1 from a sum that
-reads exactly zero at 0.9 ns. The held samples on the plates were within
-1 µV of the baseline's in that run.
+rang and settled up to 0.12 mV away from the plates. In a whole sign-off
+run of commit 4c9c200, mismatch sample 5 took code 2 instead of 1 from a sum
+that reads exactly zero at 0.9 ns, while its held samples on the plates
+stayed within 1.5 µV of those of commit 662754a until the decision.
