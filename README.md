@@ -307,3 +307,13 @@ rang and settled up to 0.12 mV away from the plates. In a whole sign-off
 run of commit 4c9c200, mismatch sample 5 took code 2 instead of 1 from a sum
 that reads exactly zero at 0.9 ns, while its held samples on the plates
 stayed within 1.5 µV of those of commit 662754a until the decision.
+
+A whole `signoff run signoff/ocavo_drive.toml` of commit 04c35f9 was compared
+row by row with the `.ci/run` of commit 662754a on the same host. All ten trim
+codes stayed the same, and every row moved by less than 5% of its limit. The
+trimmed offsets moved by at most 1 µV, the chop-reversing part by 0.3 µV, the
+untrimmed sigma by 0.05 µV, THD by 0.11 dB and the function error by 4.4 µV.
+The chopped gain error moved by up to 30 ppm on single samples (its worst,
+sample 3, by 8 ppm), because the gain samples are held at ±0.38 V and part of
+their settling falls outside the windows. Rows of the other benches did not
+move.
