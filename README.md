@@ -314,6 +314,6 @@ codes stayed the same, and every row moved by less than 5% of its limit. The
 trimmed offsets moved by at most 1 µV, the chop-reversing part by 0.3 µV, the
 untrimmed sigma by 0.05 µV, THD by 0.11 dB and the function error by 4.4 µV.
 The chopped gain error moved by up to 30 ppm on single samples (its worst,
-sample 3, by 8 ppm), because the gain samples are held at ±0.38 V and part of
-their settling falls outside the windows. Rows of the other benches did not
-move.
+sample 3, by 8 ppm). Its samples are held at ±0.38 V, so the part of their
+tracking that falls outside the windows likely weighs more there, which was
+not checked on its own. Rows of the other benches did not move.
