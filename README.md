@@ -185,14 +185,14 @@ switches are conductances with smooth gates in time, and valid is a second
 digital clock, so the stand-in adds no breakpoints to the transient. It still
 loads the macro as a SAR does: after each sampling instant the DAC plates go
 to vcm for the readout and then to a rail by the sample's sign, through
-1 kΩ, and each comparator plate carries 30 fF. These benches use KLU. The
-function, thd and trim benches take tight time steps only around each
-sampling instant, as described at the end of this section. Function and thd
-run with a 2.4 ns maximum step, and trim, wake and startup with 0.9 ns. Wake
-and startup keep the ngspice defaults. A step longer than half the 5 ns clock period can slip
-the clock oscillator by a cycle, and a step of exactly 1 ns from a clock edge
-lands on the controller's next output change, which once failed to converge
-in the startup bench. The other benches keep a 1 ns maximum step.
+1 kΩ, and each comparator plate carries 30 fF. These benches use KLU, and
+each takes tight time steps only around each sampling instant, as described
+at the end of this section. Function, thd, wake and startup run with a 2.4 ns
+maximum step, and trim with 0.9 ns. A step longer than half the 5 ns clock
+period can slip the clock oscillator by a cycle, and a step of exactly 1 ns
+from a clock edge lands on the controller's next output change, which once
+failed to converge in the startup bench. The other benches keep a 1 ns
+maximum step.
 
 Table 5 lists the benches with the time of one run in the whole sign-off of
 commit ee4caf4 (`.ci/run` in a fresh clone with an empty HOME on an idle
