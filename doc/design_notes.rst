@@ -437,6 +437,43 @@ currents drawn from vdd, vcm and both signal sources, each printed on its
 own. A design run at ss, -40 C read 0.34 nA from vdd, 0.5 pA from vcm and
 2.8 pA from the source.
 
+3.22 A reset drops the deck's options
+------------------------------------
+
+The first design run of the two-run wake bench at ff, 85 C failed: the
+second run's operating point with en low fell back to a transient one,
+which the bench refuses. Cause: ngspice's reset restores the default
+options, and the log showed the second run on SPARSE 1.3 with 100 Newton
+iterations instead of KLU and 1000. Fix: the wake bench sets both options
+again after its reset, and its second run then converged at every corner
+(design runs at tt, ss -40 C and ff 85 C). The reset also drops the stop
+points and the save list, so every run sets them again. The trim bench's
+-40 and 85 C runs still run on the defaults after their resets, which this
+change did not touch.
+
+3.23 Settling figures move by tens of microvolts with the time steps
+--------------------------------------------------------------------
+
+The chopper's power-down gating first seemed to cost settling: at ss,
+-40 C settle_40ns read 0.521 mV before and 0.532 to 0.540 mV after, for
+three different gatings. The same decks rerun with RELTOL 1e-4 read 0.5491
+mV for the old chopper and 0.5481 to 0.5494 mV for the new ones, so the
+change was the default tolerance's own spread, about 30 µV on this figure,
+and not the circuit. The design was judged on the tight runs, and the
+sign-off keeps its tolerances, whose figures carry that spread.
+
+3.24 The stand-in's hold copy rang at long time steps
+-----------------------------------------------------
+
+The trim bench first took a 2.4 ns maximum step outside its windows, and
+mismatch sample 5 took code 2 instead of 1 in a whole sign-off run. Cause:
+the trim search decides on the stand-in's hold copy, whose 250 ps time
+constant is far shorter than the step and whose charge lies below
+ngspice's charge tolerance, so the truncation error never limited the
+steps and the copy rang and settled up to 0.12 mV off the plates. Fix: the
+trim bench keeps a 0.9 ns maximum step, at which the copy follows the
+plates within 2.3 µV (README, section 7).
+
 4. Block notes
 ==============
 

@@ -244,3 +244,57 @@ Table 1. Findings
      - Covered: powerdown_current at every corner from the wake bench, with
        each pin's share printed; wake and startup at every corner with the
        chopper open in power-down.
+   * - V4
+     - model_agreement was judged on the step record that the settling fit
+       read, 40 ns point included, so a model that settled at once would
+       pass at three of the four corners.
+     - major
+     - The model is fitted to a block run of its own (model/blocks.sp:
+       operating points, loop gain, .noise and a half-scale step), and its
+       error 40 ns after a full-scale reversal is judged against the
+       transistors' error on model/step.sp, which no fit reads
+       (doc/notes_model.rst).
+     - Covered: model_agreement at every corner; tests/test_model_fit.py
+       (a model that settles at once fails against the ss, -40 C
+       transistor error, the judged errors refuse the fitted record, the
+       half-scale fit predicts the full-scale reversal).
+   * - V5
+     - The corner runs carry no mismatch, so sndr_model was met on dice
+       with no offset. A die left at 0.41 mV reads about 56.5 dB, one at
+       0.8 mV about 53.9 dB.
+     - major
+     - Project row sndr_trimmed: the model bench's model_die command runs
+       the block run of each of the 10 locked mismatch samples at 27, -40
+       and 85 C, the controller trims the 27 C model, and the code is kept
+       at the other two; the worst SNDR must reach 56 dB. The locked
+       sndr_model row is unchanged.
+     - Covered: sndr_trimmed on the 10 samples in CI; tests/test_sndr.py
+       (0.41 and 0.8 mV of offset fall on either side of 56 dB) and
+       tests/test_model_fit.py (the die's worst temperature in every
+       order).
+   * - V9
+     - A clean-clone .ci/run took 40 min 46 s and 223 core-minutes on a
+       slower host, against 23 minutes and 112 core-minutes in the README.
+     - major
+     - The function, thd, trim, wake and startup decks take ngspice's
+       XSPICE tolerance (TRTOL 1) only in a 20 ns window around each
+       sampling instant and a 20 times looser one elsewhere; every window
+       that missed the tight setting voids the run, and the trim and thd
+       figures fail a record whose instants left the 100 ns grid. Held
+       samples moved by at most 0.8 µV against a RELTOL 1e-4 run (README,
+       section 7).
+     - Covered in part: the README's bench table gives both trees' CPU
+       from one host. The cut falls short of the 40% aimed at, and
+       signoff/pending says so with the figures.
+   * - V10
+     - A design note claimed the static bench's first 10 samples were the
+       sign-off's draws; the datasheet labelled the flow rows and the -40
+       and 85 C offsets tt_27C_1v80; the layout notes cited a failed run;
+       the README left out Magic, netgen and KLayout, and the set-up check
+       passed when any one tool existed.
+     - minor
+     - Each corrected; tools/check_tools.sh looks up every tool, the kit
+       and the flow on its own and names what is missing.
+     - Covered: tests/test_check_tools.py (a PATH of stubs missing each
+       tool in turn); tests/test_datasheet.py (each row names where it was
+       judged, in both orders of every worst pick).
