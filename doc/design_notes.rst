@@ -445,8 +445,8 @@ second run's operating point with en low fell back to a transient one,
 which the bench refuses. Cause: ngspice's reset restores the default
 options, and the log showed the second run on SPARSE 1.3 with 100 Newton
 iterations instead of KLU and 1000. Fix: the wake bench sets both options
-again after its reset, and its second run then converged at every corner
-(design runs at tt, ss -40 C and ff 85 C). The reset also drops the stop
+again after its reset, and its second run then converged in design runs at
+tt, ss -40 C and ff 85 C. The reset also drops the stop
 points and the save list, so every run sets them again. The trim bench's
 -40 and 85 C runs still run on the defaults after their resets, which this
 change did not touch.
