@@ -37,9 +37,11 @@ option klu
 * Steps near each sampling instant keep ngspice's own tolerance for decks
 * with XSPICE devices (TRTOL 1), and the rest of the run takes a 20 times
 * looser one. The held voltage is set in the 20 ns from 4 ns before the
-* instant. ngspice reads xtrtol again at every resume.
+* instant. ngspice reads xtrtol again at every resume. The samples taken
+* during the ramp are judged by nothing, so the windows start at 4.95 us,
+* a whole microsecond before the judged sample.
 save v(track) v(chop) v(cmpp) v(cmpn) v(srcp) v(srcn)
-let k = 0
+let k = 48
 while k < 84
   let opens = 153.5e-9 + 100e-9 * k
   let closes = opens + 20e-9
@@ -66,8 +68,8 @@ while k < 168
   resume
   let k = k + 1
 end
-if tight < 84
-  echo "Error: $&tight of 84 sampling windows ran at the tight tolerance"
+if tight < 36
+  echo "Error: $&tight of 36 sampling windows ran at the tight tolerance"
 end
 let held = v(cmpp) - v(cmpn)
 let x = v(srcp) - v(srcn)

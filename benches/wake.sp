@@ -3,10 +3,11 @@
 * The sequencer holds the first track phase off for 16 ticks after en and
 * then waits for a sample boundary, so the first sample comes 130 to 230 ns
 * after en. The late run raises en 0.5 ns before a sampling instant, which
-* gives the latest first sample and the shortest time for the last sample
-* within 500 ns. The early run raises en 30 ns sooner in the sample, just
-* before the clock edge that ends the hold-off on a sample boundary, which
-* gives the earliest first sample. Each run starts from a DC point with en
+* leaves the shortest time for the last sample within 500 ns and takes the
+* first sample 200 ns after en. The early run raises en 30 ns sooner in the
+* sample, just before the clock edge that ends the hold-off on a sample
+* boundary, which gives the earliest first sample, the one with the least
+* time to wake. Each run starts from a DC point with en
 * low. A DC input makes every sample of one chop state the same, so each
 * judged sample is compared with the mean of its chop state from 1.5 us
 * after the cold wake until en falls.

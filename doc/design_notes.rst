@@ -395,10 +395,13 @@ start-up would have had to settle every node within the 50 ns of the
 shortest phase at the cold slow corner.
 
 The wake bench now runs twice from a DC point with en low: once with en 0.5 ns
-before a sampling instant, which gives the latest first sample (about 200 ns)
-and the least time for the last sample within 500 ns, and once 30 ns earlier
-in the sample, just before the clock edge that ends the count on a sample
-boundary, which gives the earliest (about 130 ns). Each run wakes from cold
+before a sampling instant, as before, which leaves the least time for the
+last sample within 500 ns and takes the first sample about 200 ns after en,
+and once 30 ns earlier in the sample, just before the clock edge that ends
+the count on a sample boundary, which gives the earliest first sample (about
+130 ns), the one with the least time to wake. Every other phase takes its
+first sample later than the early run, up to 230 ns after en, on a driver
+that has had longer to wake. Those phases were not simulated. Each run wakes from cold
 and after 50 ns and 2 µs off. The project row wake_first holds the first live
 sample of all six wakes within 0.8 mV. A design run at ss, -40 C
 (``signoff sim signoff/ocavo_drive.toml wake --corner ss_m40C_1v71``,

@@ -211,8 +211,8 @@ Table 1. Findings
        the synchronized en, so the first sample comes 130 to 230 ns after
        en, and live_tag marks the codes of whole track phases
        (doc/design_notes.rst, 3.20).
-     - Covered: the wake bench runs the earliest and the latest enable
-       phase from cold and after 50 ns and 2 µs off at every corner, and
+     - Covered: the wake bench runs the earliest enable phase and the
+       phase of the former bench from cold and after 50 ns and 2 µs off at every corner, and
        the project row wake_first holds the first live sample of each
        within 0.8 mV; the logic bench raises en in each of the 20 ticks and
        checks the first track 19 to 38 clocks after it, and checks

@@ -517,7 +517,9 @@ def timing(run, wake):
         "during the count or after a track phase cut short by en falling. The receiver",
         "discards the codes whose live_tag is low.",
         "",
-        "The wake testbench raises en at the two ends of that range. In its early run at",
+        "The wake testbench raises en at the phase that gives the earliest first sample,",
+        "the one with the least time to wake, and 0.5 ns before a sampling instant, which",
+        "leaves the least time for the last sample within 500 ns. In its early run at",
         f"{TYPICAL}, track first rises {delays['early'][0] * 1e9:.1f} ns after en and the first live sample",
         f"is taken {delays['early'][1] * 1e9:.1f} ns after en. In its late run, where en rises 0.5 ns",
         f"before a sampling instant, they come {delays['late'][0] * 1e9:.1f} and {delays['late'][1] * 1e9:.1f} ns after en.",
@@ -848,7 +850,8 @@ def wake_timing_curve(run, wake, folder_out):
                   va="center")
     instant = (sequence["instants"][first] - rise) * 1e9
     axes.axvline(instant, color="grey", linestyle="--", linewidth=0.8)
-    axes.text(instant + 4, vdd * 1.05, f"first sample, {instant:.0f} ns", fontsize=8)
+    axes.text(instant + 4, vdd * 1.08, f"first sample, {instant:.0f} ns", fontsize=8)
+    axes.set_ylim(-2 * offset - 0.1 * vdd, 1.3 * vdd)
     axes.set_yticks([])
     axes.set_xlabel("time after en rises (ns)")
     axes.set_title(f"first sample after en, earliest phase, {TYPICAL}")
@@ -883,7 +886,7 @@ def wake_table(run, wake):
         "Table 12 gives the first live sample after en rises, its delay and its error against",
         "the settled value of its chop state, for a wake from cold and after 50 ns and 2 us in",
         "power-down. The early run raises en where the first sample comes soonest after it,",
-        "and the late run 0.5 ns before a sampling instant, where it comes latest. In every",
+        "and the late run 0.5 ns before a sampling instant. In every",
         "case the first live sample is also the earliest from which every held sample stays",
         f"within 0.8 mV. View: {run.view(run.row_values(row.name))}. Run: {run.label()}, records",
         "spec/wake/CORNER/wake_early.txt and wake_late.txt.",
