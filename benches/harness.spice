@@ -54,16 +54,12 @@ bgl     gl 0 v = gate(29, 53) * v(on) * (v(held) < 0 ? 1 : 0)
 * ideal mid-rise quantizer of the held comparator-plate voltage
 * The plates are copied once a sample into an ideal hold, because codes that
 * follow the plates through every phase would flood the controller with events.
-* The copy is 100 pF behind 2.5 ohm, a 250 ps time constant, so that its
-* charge at a trim's millivolt offsets lies above ngspice's charge tolerance
-* and the truncation error holds its steps. At 1 pF it did not, and with
-* 2.4 ns steps it rang and settled up to 0.12 mV off the plates.
 eshin   shin 0 cmpp cmpn 1
-bsh     held 0 i = (v(gs) / 2.5 + 1e-10) * (v(held) - v(shin))
-csh     held 0 100p
+bsh     held 0 i = (v(gs) / 250 + 1e-12) * (v(held) - v(shin))
+csh     held 0 1p
 * A DC path for the operating point, whose solver found held singular.
 * Its droop over one hold is under 10 uV at full scale.
-rsh     held 0 1e8
+rsh     held 0 1e10
 bcode   code 0 v = max(0, min(1023, floor(v(held) / 1.5625m) + 512))
 bq9     q9_a 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
 bq8     q8_a 0 v = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))

@@ -55,8 +55,9 @@ save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * ngspice reads xtrtol again at every resume. A reset drops the stops and
 * the saves, so each run sets them again.
 
-* The search decides on the stand-in's hold copy, which the harness sizes so
-* that the truncation error holds its steps at this 2.4 ns maximum step.
+* The maximum step stays at 0.9 ns here, because the stand-in's hold copy
+* feeds the search. Its charge lies below ngspice's charge tolerance, and at
+* 2.4 ns steps it rang by 0.1 mV and changed a decision of mismatch sample 5.
 
 * trim at 27 C
 let k = 0
@@ -68,7 +69,7 @@ while k < 138
   let k = k + 1
 end
 set xtrtol=20
-tran 1n 13.9u 0 2.4n
+tran 1n 13.9u 0 0.9n
 let k = 0
 let tight = 0
 while k < 276
@@ -127,7 +128,7 @@ while k < 17
   let k = k + 1
 end
 set xtrtol=20
-tran 1n 1.8u 0 2.4n
+tran 1n 1.8u 0 0.9n
 let k = 0
 let tight = 0
 while k < 34
@@ -172,7 +173,7 @@ while k < 17
   let k = k + 1
 end
 set xtrtol=20
-tran 1n 1.8u 0 2.4n
+tran 1n 1.8u 0 0.9n
 let k = 0
 let tight = 0
 while k < 34

@@ -6,9 +6,11 @@ differential class-AB driver for the 1 pF sampling capacitors of a 10-bit,
 A PRBS random chopper at its input lets the receiver demodulate the
 amplifier's offset away as the plain mean of the held samples, a signed
 5-bit current trim cancels that offset at production, and the macro wakes in
-under 500 ns between bursts. The circuit is hand-written SPICE on the sky130A
-kit. Its controller is synthesisable SystemVerilog that runs inside ngspice
-through d_cosim and Verilator.
+under 500 ns between bursts, with its first sample 130 to 230 ns after
+enable. While it is off, all of its pins together draw under 0.1 µA. The
+circuit is hand-written SPICE on the sky130A kit. Its controller is
+synthesisable SystemVerilog that runs inside ngspice through d_cosim and
+Verilator.
 
 ## 1. Block diagram
 
@@ -22,7 +24,8 @@ through d_cosim and Verilator.
                  └── outp / outn      │   trim DAC)        │
                                       └─── cmc ─── cmfb ◄──┘  (resistive sense, vcm)
                            bias (constant gm, start-up, power-down) ─► ibamp, ibtrim, ibcm
-            controller (rtl/): sequencer, PRBS-15, trim search ─► chop, track, reset, trim, half
+            controller (rtl/): sequencer, PRBS-15, trim search ─► chop, track, reset, trim, half,
+                                                                 chop_tag, live_tag
 ```
 
 ## 2. Results
