@@ -471,11 +471,24 @@ sign-off keeps its tolerances, whose figures carry that spread.
 The trim bench first took a 2.4 ns maximum step outside its windows, and
 mismatch sample 5 took code 2 instead of 1 in a whole sign-off run. Cause:
 the trim search decides on the stand-in's hold copy, whose 250 ps time
-constant is far shorter than the step and whose charge lies below
-ngspice's charge tolerance, so the truncation error never limited the
-steps and the copy rang and settled up to 0.12 mV off the plates. Fix: the
-trim bench keeps a 0.9 ns maximum step, at which the copy follows the
-plates within 2.3 µV (README, section 7).
+constant is far shorter than the step and whose charge at a trim's
+millivolt offsets lies below ngspice's charge tolerance, so the truncation
+error never limited the steps and the copy rang and settled up to 0.12 mV
+off the plates. Fix: the trim bench keeps a 0.9 ns maximum step, at which
+the copy follows the plates within 2.3 µV (README, section 7).
+
+A second attempt scaled the copy to 100 pF behind 2.5 Ω, the same time
+constant with a hundred times the charge, and ran trim at 2.4 ns. A design
+run of the 10 samples matched the 0.9 ns codes and offsets within 0.6 µV,
+but in the clean-clone sign-off of commit f56e0bc nine of the ten samples
+took their first track phase one sample late (218.6 ns after the start
+instead of 118.6 ns), so the trim ended after its 27 C window had opened
+and the offset rows gave no value. Rerunning the first 0.5 µs of the same
+deck on its own took the track phase on time with the libraries of both
+trees, and the cause was not found. The first track phase after rst_n
+follows the wake count by two clocks, so a reset seen two clocks late moves
+it by a sample. The bench went back to 0.9 ns and the 1 pF copy, which ran
+on time in every sign-off.
 
 4. Block notes
 ==============
