@@ -20,7 +20,10 @@ vctl    osc_ctl 0 0
 aclk    osc_ctl clk osc
 .model osc d_osc(cntl_array=[-1 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=0
 +                rise_delay=1p fall_delay=1p)
-vrst    rst_a   0 pwl(0 0 20n 0 20.1n {vdd})
+* rst_n falls at 5 ns so that the cosimulated controller sees an edge and
+* resets. Held low from the start, it was not seen in some builds of the
+* library, and the registers kept their power-up values.
+vrst    rst_a   0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd})
 
 * valid is a second digital clock, rising at 175.1 ns + 100 ns k
 avalid  osc_ctl valid strobe
