@@ -49,9 +49,11 @@ module sequencer (
       tick <= tick_next;
   end
 
+  // A reset leaves the count complete, so that a driver enabled through
+  // rst_n tracks at the first sample boundary. en low restarts the count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      wake_count <= '0;
+      wake_count <= WAKE_TICKS;
     else if (!en)
       wake_count <= '0;
     else if (!awake)
