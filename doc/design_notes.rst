@@ -487,8 +487,15 @@ and the offset rows gave no value. Rerunning the first 0.5 µs of the same
 deck on its own took the track phase on time with the libraries of both
 trees, and the cause was not found. The first track phase after rst_n
 follows the wake count by two clocks, so a reset seen two clocks late moves
-it by a sample. The bench went back to 0.9 ns and the 1 pF copy, which ran
-on time in every sign-off.
+it by a sample. The bench went back to 0.9 ns and the 1 pF copy, and the
+next clean-clone sign-off (commit 329c934) showed the same late start in
+nine samples, so neither the step nor the copy was the cause. The trims of
+those samples never finished, which the earlier runs, whose first track
+phase came on time, never showed. Two changes followed: rst_n now falls at
+5 ns in the harness instead of starting low, and a reset leaves the wake
+count complete, so that with en already high the first track phase after
+rst_n comes at the first sample boundary with 90 ns to spare, while en low
+still restarts the count. The cause of the late reset was not found.
 
 4. Block notes
 ==============
