@@ -14,7 +14,9 @@
 *-----------------------------------------------------------------------------
 vdd     vdd   0  {vdd}
 vcm     vcm   0  0.9
-ven     en    0  {vdd}
+* en rises at 10 ns, before rst_n is released, so that the cosimulated
+* controller sees it change
+ven     en    0  pwl(0 0 10n 0 10.1n {vdd})
 vstart  start 0  pwl(0 0 0.2u 0 0.2001u {vdd*start_on} 0.3u {vdd*start_on} 0.3001u 0)
 vload   load  0  pwl(0 0 0.1u 0 0.1001u {vdd*load_on} 0.2u {vdd*load_on} 0.2001u 0)
 vv4     val4  0  {vdd*tv4}
