@@ -30,60 +30,76 @@ Verilator.
 
 ## 2. Results
 
-Table 1 lists the specification's rows as the whole sign-off run,
-`signoff run` on each configuration in signoff/ through `make check` in a
-fresh clone, read them on commit ee4caf4. The amplifier is drawn
-(layout/amplifier.py, doc/notes_layout.rst) and every bench simulates its
-extraction (capacitance only, fingers merged back into their devices), so
-every amplifier figure comes from the extracted layout. The other blocks are
-schematics with junction areas, and sign-off labels these figures
-"schematic" because not every block is drawn. The model rows come from the
-real-number model (model/, doc/notes_model.rst) fitted at each corner to
-transistor runs of the same netlists, the logic rows from the controller's
-RTL, and the flow rows from the routed controller (doc/notes_flow.rst). The
-corners are tt at 27 °C and 1.8 V, ss at -40 °C and 85 °C and 1.71 V, and ff
-at 85 °C and 1.89 V, and the offset rows take 10 fixed-seed mismatch samples
-at tt. `signoff run signoff/ocavo_drive.toml` ended in SIGNOFF PASS, as did
-signoff/amplifier.toml and signoff/crossed.toml. doc/datasheet.rst gives the
-same run as a datasheet.
+Table 1 lists the specification's rows and the project's own rows as the
+whole sign-off gave them, `signoff run` on each configuration in signoff/
+through `.ci/run` in a fresh clone with an empty HOME, on commit 5a33d05.
+The amplifier is drawn (layout/amplifier.py, doc/notes_layout.rst) and every
+bench simulates its extraction (capacitance only, fingers merged back into
+their devices), so every amplifier figure comes from the extracted layout.
+The other blocks are schematics with junction areas, and sign-off labels
+these figures "schematic" because not every block is drawn. The model rows
+come from the real-number model (model/, doc/notes_model.rst) fitted at each
+corner to transistor runs of the same netlists, the logic rows from the
+controller's RTL, and the flow rows from the routed controller
+(doc/notes_flow.rst). The corners are tt at 27 °C and 1.8 V, ss at -40 °C
+and 85 °C and 1.71 V, and ff at 85 °C and 1.89 V, and the offset and
+sndr_trimmed rows take 10 fixed-seed mismatch samples at tt. All three
+configurations ended in SIGNOFF PASS. doc/datasheet.rst gives the same run as
+a datasheet. Later commits changed the controller's reset, the trim bench's
+enable and the startup bench's windows. Four later clean-clone sign-offs
+(f56e0bc, 329c934, b332dd5, 2f41062) failed the trimmed offset rows,
+because nine of the ten trim samples took their first track phase a sample
+late and never finished their trim, a fault of the testbench's start whose
+cause was not found (doc/design_notes.rst, 3.24). Their other rows met the
+same limits.
 
-Table 1. Results (whole sign-off run of ee4caf4)
+The chopper's power-down gating added devices to the netlist, so the kit's
+mismatch draws of the 10 samples now fall on other devices than before, and
+the samples are other dice than those of earlier records (untrimmed sigma
+1.73 mV against 1.62 mV before).
 
-| Row | Limit | tt | Worst | View | Status |
-|-----|-------|----|-------|------|--------|
-| function_typical, demodulated sample error | ≤ 0.8 mV | 0.090 mV | | extracted amplifier | met |
-| function, every corner | ≤ 0.8 mV | 0.090 mV | 0.169 mV (ss, -40 °C) | extracted amplifier | met |
-| active_current | ≤ 2.4 mA | 1.94 mA | | extracted amplifier | met |
-| settle_40ns | ≤ 0.8 mV | 0.053 mV | 0.521 mV (ss, -40 °C) | extracted amplifier | met |
-| settle_35ns (stretch) | ≤ 0.8 mV | 0.014 mV | 2.24 mV (ss, -40 °C) | extracted amplifier | printed only, missed |
-| thd | ≤ -62 dBc | -79.5 dBc | -77.3 dBc (ss, -40 °C) | extracted amplifier | met |
-| wake | ≤ 0.8 mV | 0.012 mV | 0.018 mV (ff, 85 °C) | extracted amplifier | met |
-| powerdown_current | ≤ 2 µA | | 0.050 µA (ff, 85 °C) | extracted amplifier | met |
-| startup | ≤ 0.8 mV | | 0.015 mV (ss, 85 °C) | extracted amplifier | met |
-| pm_differential | ≥ 60° | | 65.8° (ff, 85 °C) | extracted amplifier | met |
-| pm_common_mode | ≥ 45° | 59.7° | 59.7° (tt) | extracted amplifier | met |
-| offset_trimmed_27 | ≤ 0.8 mV | | 0.389 mV (sample 5) | extracted amplifier | met |
-| offset_trimmed_m40 | ≤ 0.8 mV | | 0.405 mV (sample 5) | extracted amplifier | met |
-| offset_trimmed_85 | ≤ 0.8 mV | | 0.412 mV (sample 10) | extracted amplifier | met |
-| offset_untrimmed (sigma, reported) | | 1.62 mV sigma | | extracted amplifier | printed, project goal ≤ 2.25 mV met |
-| sndr_model | ≥ 56 dB | 58.7 dB | 58.2 dB (ff, 85 °C) | model | met |
-| model_agreement | ≤ 0.3 mV | 0.058 mV | 0.094 mV (ff, 85 °C) | model against extracted amplifier | met |
-| logic_bench, logic_reset | 0 | 0, 0 | | RTL around the model | met |
-| flow_setup_slack | ≥ 0 ns | | 0.372 ns (ss_100C_1v60) | routed controller | met |
-| flow_hold_slack | ≥ 0 ns | | 0.150 ns (ff_n40C_1v95) | routed controller | met |
-| flow_violations | 0 | | 0 | routed controller | met |
-| offset_chop_reversing, d (project) | ≤ 0.3 mV | | 0.195 mV (sample 5) | extracted amplifier | goal met |
-| gain_chopped (project) | ≤ 1000 ppm | | 308 ppm (sample 3) | extracted amplifier | goal met |
-| trim_step_drift (project) | ≤ 3% | 2.40% | | extracted amplifier | goal met |
-| sndr_residual, 0.4 mV residual offset (project) | ≥ 56 dB | 57.0 dB | 56.7 dB (ff, 85 °C) | model | goal met |
-| startup_track (project) | ≤ 0.8 mV | | 0.0014 mV (ss, -40 °C) | extracted amplifier | met |
-| crossings (signoff/crossed.toml) | ≥ 60°, ≥ 45°, ≤ 0.8 mV | | 60.7°, 54.4°, 0.151 mV | extracted amplifier | met |
-| amplifier_current (signoff/amplifier.toml) | 1.0 to 2.6 mA | 1.65 mA | 1.26 and 2.18 mA | extracted amplifier | met, DRC and LVS clean |
-| planted faults | caught | | | | tail mirror on settle_40ns (104.7 to 528.2 mV) and on sndr_model (4.2 to 28.3 dB), PRBS tap (18 failures), start-up node (723 mV at ss, -40 °C), missing input-pair contact (LVS) |
+Table 1. Results (whole sign-off run of 5a33d05)
+
+| Row | Limit | tt | Worst (where) | View |
+|-----|-------|----|---------------|------|
+| function_typical | ≤ 0.8 mV | 0.08826 | 0.08826 (tt_27C_1v80) | extracted amplifier, other blocks schematic |
+| function | ≤ 0.8 mV | 0.08826 | 0.16 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| active_current | ≤ 2.4 mA | 1.939 | 1.939 (tt_27C_1v80) | extracted amplifier, other blocks schematic |
+| settle_40ns | ≤ 0.8 mV | 0.06203 | 0.5403 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| settle_35ns | ≤ 0.8 mV (stretch) | 0.0228 | 2.241 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| thd | ≤ -62 dBc | -79.59 | -77.4 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| wake | ≤ 0.8 mV | 0.01097 | 0.02361 (ff_85C_1v89) | extracted amplifier, other blocks schematic |
+| wake_first | ≤ 0.8 mV (project) | 0.02168 | 0.03458 (ff_85C_1v89) | extracted amplifier, other blocks schematic |
+| powerdown_current | ≤ 2 µA | 0.0006964 | 0.05445 (ff_85C_1v89) | extracted amplifier, other blocks schematic |
+| startup | ≤ 0.8 mV | 0.0007102 | 0.009403 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| startup_track | ≤ 0.8 mV (project) | 0.00116 | 0.001385 (ss_m40C_1v71) | extracted amplifier, other blocks schematic |
+| pm_differential | ≥ 60° | 72.16 | 65.81 (ff_85C_1v89) | extracted amplifier, other blocks schematic |
+| pm_common_mode | ≥ 45° | 59.66 | 59.66 (tt_27C_1v80) | extracted amplifier, other blocks schematic |
+| offset_trimmed_27 | ≤ 0.8 mV |  | 0.3108 (tt_27C_1v80 sample 8) | extracted amplifier, other blocks schematic |
+| offset_trimmed_m40 | ≤ 0.8 mV |  | 0.4312 (tt_27C_1v80 sample 8) | extracted amplifier, other blocks schematic |
+| offset_trimmed_85 | ≤ 0.8 mV |  | 0.3222 (tt_27C_1v80 sample 2) | extracted amplifier, other blocks schematic |
+| offset_untrimmed | reported (goal ≤ 2.25 mV sigma) |  | 1.726 (tt_27C_1v80, sigma of 10 samples) | extracted amplifier, other blocks schematic |
+| offset_chop_reversing | ≤ 0.3 mV (project goal) |  | 0.1698 (tt_27C_1v80 sample 8) | extracted amplifier, other blocks schematic |
+| gain_chopped | ≤ 1000 ppm (project goal) |  | 162.7 (tt_27C_1v80 sample 4) | extracted amplifier, other blocks schematic |
+| trim_step_drift | ≤ 3% (project goal) | 2.402 | 2.402 (tt_27C_1v80) | extracted amplifier, other blocks schematic |
+| sndr_model | ≥ 56 dB | 58.79 | 58.22 (ff_85C_1v89) | model |
+| sndr_trimmed | ≥ 56 dB (project) |  | 57.33 (tt_27C_1v80 sample 2) | model |
+| sndr_residual | ≥ 56 dB (project goal) | 57.04 | 56.54 (ff_85C_1v89) | model |
+| model_agreement | ≤ 0.3 mV | 0.06302 | 0.2672 (ss_m40C_1v71) | model |
+| logic_bench | 0 | 0 | 0 (tt_27C_1v80) | RTL |
+| logic_reset | 0 | 0 | 0 (tt_27C_1v80) | RTL |
+| flow_setup_slack | ≥ 0 ns | 0.3421 | 0.3421 (tt_27C_1v80) | routed controller |
+| flow_hold_slack | ≥ 0 ns | 0.145 | 0.145 (tt_27C_1v80) | routed controller |
+| flow_violations | 0 | 0 | 0 (tt_27C_1v80) | routed controller |
 
 The flow's slow and fast corners are the kit's sky130_fd_sc_hd Liberty at
 ss, 100 °C, 1.60 V and ff, -40 °C, 1.95 V, with a 5% derate, and lie outside
-the macro's own corners on both sides.
+the macro's own corners on both sides. The planted faults were all caught:
+the tail mirror at a quarter width on settle_40ns and on sndr_model, the
+wrong PRBS tap on logic_bench, the start-up device on the wrong node on
+startup_track, and the missing input-pair contact in LVS. signoff/amplifier.toml
+passed DRC, LVS and amplifier_current, and signoff/crossed.toml its three
+rows at the two crossings.
 
 ## 3. Ports
 
@@ -197,78 +213,57 @@ from a clock edge lands on the controller's next output change, which once
 failed to converge in the startup bench. The other benches keep a 1 ns
 maximum step.
 
-Table 5 lists the benches with the time of one run in the whole sign-off of
-commit ee4caf4 (`.ci/run` in a fresh clone with an empty HOME on an idle
-8-core machine), taken from each run folder as the time between its deck (or
-command) and its last log, with the runs sharing the eight cores, the number
-of runs, counting each planted fault's reruns, and the minutes they add up
-to. The benches with no row (headroom, static, noise, trimabort) are design
-runs that `make check` does not run.
+Table 5 lists the benches with the minutes that their runs add up to in two
+whole sign-offs on one 8-core host in one session: the `.ci/run` of commit
+662754a and that of commit 5a33d05, each in a fresh clone with an empty
+HOME. Each run's time is taken from its folder as the time between its deck
+(or command) and its last log, as the earlier records of this file were. The
+run of 662754a shared the host with other design runs, so its figures are
+somewhat high. The last column is the user and system time of each
+bench's processes in the run of 5a33d05, sampled every 2 s. The benches with
+no row (headroom, static, noise, trimabort) are design runs that
+`make check` does not run.
 
 Table 5. Benches
 
-| Bench | Purpose | Time a run | Runs | Minutes |
-|-------|---------|-----------|------|---------|
-| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 4.9 min | 10 | 48.9 |
-| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 4.7 min | 4 | 18.6 |
-| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state 3 µs later | 2.0 min | 4 | 8.2 |
-| wake | off current with the controller clocked, from a DC point with en low; wake from cold and after 50 ns and 2 µs off, en rising 0.5 ns before a sampling instant | 1.8 min | 4 | 7.3 |
-| flow | the controller through the stock OpenROAD flow on one thread, timed at the slow and fast Liberty corners | 6.1 min | 1 | 6.1 |
-| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 13 s, 85 s with the fault | 4 + 4 (start-up fault) | 6.5 |
-| model | the model bench's own step, loop, .noise and static runs, the fit, the controller's trim on the model and two 8192-sample tone records | 48 s, 39 s with the fault | 4 + 4 (tail-mirror fault) | 5.8 |
-| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current | 78 s | 4 | 5.2 |
-| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 7 s | 4 + 4 (tail-mirror fault) | 0.9 |
-| logic | the controller's self-checking bench around the model and the Icarus reset test | 18 s, 47 s with the fault | 1 + 1 (PRBS fault) | 1.1 |
-| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 7 s | 4 + 2 (signoff/crossed.toml) | 0.7 |
-| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 14 s | 1 | 0.2 |
-| amplifier_dc | supply current of the extracted amplifier alone in unity feedback (signoff/amplifier.toml) | a few seconds | 3 | |
-| total | | | | 109 by run folder |
+| Bench | Purpose | Runs | 662754a (min) | 5a33d05 (min) | CPU (core-min) |
+|-------|---------|------|---------------|----------------|----------------|
+| trim | controller trim at 27 °C from 0.2 µs, code reloaded at -40 and 85 °C, 16 held samples each; each offset as the mean of the two chop states' means, with the chop-reversing part d beside it; untrimmed offset from the search's first 16 samples, gain in both chop states | 10 | 115.2 | 57.9 | 57.4 |
+| thd | offset from 16 samples at rest after 0.3 µs, then 128 samples of a -1 dBFS tone at 13/128 of fs, demodulated; harmonics 2 to 5 | 4 | 44.9 | 22.1 | 21.9 |
+| model_die | one mismatch sample: block run at 27, -40 and 85 °C, a model for each, the controller's trim on the 27 °C model, the code kept at the others; worst SNDR (row sndr_trimmed) | 10 | 0.0 | 13.1 | 10.1 |
+| wake | two runs from a DC point with en low, en at the earliest phase and 0.5 ns before a sampling instant; off current of vdd, vcm and the source; wake from cold and after 50 ns and 2 µs off; first live sample and last sample within 500 ns | 4 | 19.0 | 11.4 | 11.3 |
+| startup | supply ramped from 0 V in 5 µs with en high; sample 1 µs after the ramp against its chop state from 1.5 µs later | 4 | 17.9 | 10.3 | 10.1 |
+| flow | the controller through the stock OpenROAD flow on one thread, timed at the slow and fast Liberty corners | 1 | 9.7 | 9.7 | 8.6 |
+| function | whole macro and controller, 32 samples of a -1 dBFS tone at 3/32 of fs after 0.3 µs; fit of gain, offset and delay, worst demodulated residual; supply current; input resistance | 4 | 10.7 | 6.4 | 6.3 |
+| model | the model bench's block run and full-scale reversal, the fit, the controller's trim on the model and two 8192-sample tone records | 4 | 6.6 | 3.5 | 3.0 |
+| fault tail_quarter_sndr | model bench with the tail mirror at a quarter width (row sndr_model) | 4 | 4.7 | 3.4 | 2.9 |
+| fault startup_wrong_node | powerup bench with the start-up device on the wrong node (row startup_track) | 4 | 9.4 | 2.2 | 1.9 |
+| powerup | supply ramped from 0 V in 5 µs with en and track high and no controller; output 1 µs after the ramp against the operating point (row startup_track) | 4 | 1.7 | 1.8 | 1.8 |
+| fault prbs_wrong_tap | logic bench with the wrong PRBS tap | 1 | 1.4 | 1.5 | under 0.1 |
+| fault tail_quarter_width | settle bench with the tail mirror at a quarter width | 4 | 1.1 | 1.2 | 1.0 |
+| settle | track held on, full-scale chopper reversal both ways; error at 40 and 35 ns against 1 µs later | 4 | 0.9 | 1.0 | 1.3 |
+| loop | differential and common-mode loop gain broken at the amplifier outputs (Middlebrook), track and conversion loads | 4 | 0.8 | 0.7 | 0.9 |
+| logic | the controller's self-checking bench around the model and the Icarus reset test | 1 | 0.6 | 0.6 | under 0.1 |
+| trimstep | forced trim codes ±8 and ±15 at -40, 27 and 85 °C, drift of the step from 27 °C | 1 | 0.4 | 0.5 | 0.4 |
+| total | | | 245.0 | 147.3 | 145.4 sampled, 151.6 in all |
 
-The whole `.ci/run` of ee4caf4 took 23 minutes and 112 core-minutes (the
-user and system time of every process it started), within the project's 30
-minutes on 8 cores and 150 core-minutes. On a 2-core machine it would take
-about an hour, within CI's 120 minutes. The figures of earlier commits in
-this file's history came from a machine that ran the same benches about
-1.9 times as slowly (the trim bench took 9.5 minutes a run there). There
-this run would take about 44 minutes and 220 core-minutes, over both limits,
-so the limits hold on a machine of this speed only.
-
-Table 6 compares the figures at tt of the changed benches with runs of
-commit aad954d. Trim figures are those of mismatch sample 1, and both trim
-columns are read with the balanced mean.
-
-Table 6. Figures at tt before and after the bench changes (schematic)
-
-| Figure | Before | After |
-|--------|--------|-------|
-| function.error_mv | 0.0955 | 0.1103 |
-| function.idd_ma | 1.4696 | 1.4652 |
-| thd.thd_dbc | -78.22 | -78.13 |
-| wake.error_mv | 0.0038 | 0.0086 |
-| wake.off_ua | 0.00071 | 0.00071 |
-| startup.error_mv | 0.0020 | 0.0071 |
-| trim.untrimmed_mv | 3.1927 | 3.1926 |
-| trim.offset_27_mv, _m40_mv, _85_mv | 0.1838, 0.0365, 0.2615 | 0.1834, 0.0364, 0.2618 |
-| trim.d_mv | 0.0389 | 0.0388 |
-
-The function bench now fits its 32 samples from 0.3 µs instead of 1 µs, which
-alone moves its error to 0.1008 mV. At a constant input the held samples of
-one chop state now spread by about 15 µV instead of 7 µV, following the sign
-of the sample before. This accounts for the rest of the change in function,
-wake and startup. Reading out later, shortening the rail phase and driving
-the plates through 50 Ω each left it unchanged, and its cause is not known.
-At ss and -40 °C, design runs of the final startup, function and wake benches
-converged and read 0.0028, 0.133 and 0.0047 mV. The powerup bench read at most
-0.0005 mV at the three corners other than tt, and 697 mV at tt and 735 mV at
-ss and -40 °C with the start-up fault planted. At 85 °C the faulty bias still
-starts, so the fault shows at tt and -40 °C only.
+The whole `.ci/run` of 662754a took 44.8 minutes and 224.3 core-minutes
+(the user and system time of every process it started), and that of 5a33d05
+27.4 minutes and 151.6 core-minutes, 32% less. On a 2-core machine
+the newer run would take about 80 minutes, within CI's 120 minutes. That
+run holds the 30 minutes on 8 cores but exceeds the 150 core-minutes by
+1.6, and the cut falls short of the 40% aimed at (signoff/pending). The
+clean-clone run of commit f56e0bc, whose trim bench took a 2.4 ns step,
+took 25.2 minutes and 134.1 core-minutes, 40% less, but failed its trimmed
+offset rows (section 2). An earlier record in this file gave 112 core-minutes for the
+same benches on a host about twice as fast.
 
 The time steps are set by the truncation error, and ngspice cuts TRTOL to 1
 in decks that hold XSPICE devices. Most steps fall in the few nanoseconds
 after the macro's own edges, but the held voltage is set only around each
 sampling instant, when track falls and the DAC plates go to vcm for the
 readout. An error made after the other edges dies out before the next
-instant. The function, thd and trim decks therefore stop 4 ns before each
+instant. The function, thd, trim, wake and startup decks therefore stop 4 ns before each
 instant and again 16 ns after it, and resume with XTRTOL 1 inside that
 window and XTRTOL 20 outside it, because ngspice reads XTRTOL again at every
 resume. A run in which any window missed the tight setting prints an error,
@@ -279,10 +274,10 @@ Trial runs of the first 2.2 µs of the trim deck of mismatch sample 1 at tt
 (commit 662754a, extracted amplifier, other blocks schematic) weighed each
 setting against a run at RELTOL 1e-4. Their cost is given in Newton
 iterations, because the CPU time of one run moved by up to 15% with the load
-of the host. Table 7 lists the largest change of any of the run's 21 held
+of the host. Table 6 lists the largest change of any of the run's 21 held
 samples.
 
-Table 7. Tolerance settings on the first 2.2 µs of the trim deck
+Table 6. Tolerance settings on the first 2.2 µs of the trim deck
 
 | Setting | Newton iterations | Largest change against RELTOL 1e-4 |
 |---------|-------------------|------------------------------------|
