@@ -493,9 +493,11 @@ nine samples, so neither the step nor the copy was the cause. The trims of
 those samples never finished, which the earlier runs, whose first track
 phase came on time, never showed. Two changes followed: rst_n now falls at
 5 ns in the harness instead of starting low, and a reset leaves the wake
-count complete, so that with en already high the first track phase after
-rst_n comes at the first sample boundary with 90 ns to spare, while en low
-still restarts the count. The cause of the late reset was not found.
+count complete. The second change gains nothing as it stands: the
+synchronizer also resets, so en reads low for two clocks after rst_n and
+restarts the count, and the margin stays two clocks. The trim bench's en
+now rises at 10 ns, which has not been through a whole run. The cause of
+the late start was not found.
 
 4. Block notes
 ==============

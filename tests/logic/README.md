@@ -12,7 +12,7 @@ Table 1 gives the phases of one sample while en is high.
 | 8–18  | 0     | 0     | held                                  |
 | 19    | 0     | 1     | held                                  |
 
-en passes through a two-flop synchronizer. While it is low, chop, track and reset are parked at 0, 0 and 1. When it rises, the sequencer counts 16 ticks (80 ns) and then waits for the next sample boundary, so the first track edge comes 19 to 38 clocks (90 to 190 ns) after en, and the first sample is taken on a driver that has reached its operating point. The count restarts whenever en falls. A reset leaves it complete, so that with en already high the first track phase after rst_n comes at the first sample boundary.
+en passes through a two-flop synchronizer. While it is low, chop, track and reset are parked at 0, 0 and 1. When it rises, the sequencer counts 16 ticks (80 ns) and then waits for the next sample boundary, so the first track edge comes 19 to 38 clocks (90 to 190 ns) after en, and the first sample is taken on a driver that has reached its operating point. The count restarts whenever en falls. A reset leaves it complete, but the synchronizer reads en low for two clocks after rst_n, which restarts it.
 
 In normal operation chop is the PRBS bit of the sample, and prbs_out carries the same bit for a second cell. On the rising edge of valid the controller captures code, chop_tag takes the chop bit that the sample was tracked with, and live_tag is set when that sample had its whole track phase of 8 ticks. Both tags hold until the next valid. A code converted while en was low, during the wake count, or from a track phase cut short by en falling reads live_tag low, and the receiver discards it.
 
