@@ -8,10 +8,11 @@ working concrete cases by hand, and a second review later added six cases
 F1 to F5. D1 records a reading of the specification that the design departs
 from, and X1 a failure found at a crossed corner. A review of the whole
 signed-off tree, by reviewers given the specification, the plan and the
-tree, gave V1 to V15; the rows below cover those fixed so far. Table 1 keeps each finding with its fix and the test or run that
-covers it. "Covered" means that the named test exists and runs in CI now;
-"pending" means that the covering test or part is not built yet, and the row
-stands in signoff/pending.
+tree, gave V1 to V15, and a review of a later tree V16 to V19; the rows
+below cover those fixed so far. Table 1 keeps each finding with its fix and
+the test or run that covers it. "Covered" means that the named test exists
+and runs in CI now; "pending" means that the covering test or part is not
+built yet, and the row stands in signoff/pending.
 
 Table 1. Findings
 
@@ -298,3 +299,10 @@ Table 1. Findings
      - Covered: tests/test_check_tools.py (a PATH of stubs missing each
        tool in turn); tests/test_datasheet.py (each row names where it was
        judged, in both orders of every worst pick).
+   * - V19
+     - trim_start raised with en aborts the search one clock later, failing
+       a good die.
+     - minor
+     - Controller README and datasheet: trim_start must follow en by two
+       clocks.
+     - Not tested: no logic bench case raises both together.
