@@ -496,8 +496,10 @@ phase came on time, never showed. Two changes followed: rst_n now falls at
 count complete. The second change gains nothing as it stands: the
 synchronizer also resets, so en reads low for two clocks after rst_n and
 restarts the count, and the margin stays two clocks. The trim bench's en
-now rises at 10 ns, which has not been through a whole run. The cause of
-the late start was not found.
+now rises at 10 ns, and in the sign-off on landing of commit ab2bad9 and
+the clean-clone sign-off of commit 177c3ea every trimmed offset row passed,
+the latter with all ten samples trimmed. The cause of the late start was
+not found, so these two runs do not show that it is gone.
 
 4. Block notes
 ==============

@@ -305,4 +305,4 @@ Table 1. Findings
      - minor
      - Controller README and datasheet: trim_start must follow en by two
        clocks.
-     - Not tested: no logic bench case raises both together.
+     - Pending: no logic bench case raises both together.

@@ -18,7 +18,7 @@ In normal operation chop is the PRBS bit of the sample, and prbs_out carries the
 
 ## 2. Trim
 
-A rising edge on trim_start while no trim runs saves the present code and starts a search. trim_start must rise at least two clock periods (10 ns) after en. An edge that comes with en or while en is low, and possibly one less than two periods after en, ends the trim on the next clock with trim_done high, trim_ok low and the saved code restored. While a search runs, chop alternates every sample, so every sum holds both chop states equally. Each step waits two settling samples and then sums 2·code − 1023 over its samples. A sum of exactly zero reads as negative. Table 2 lists the steps, where s is the sign found in the first step and m the magnitude kept so far.
+A rising edge on trim_start while no trim runs saves the present code and starts a search. trim_start must rise at least two clock periods (10 ns) after en. An edge sooner than that can end the trim on the next clock with trim_done high, trim_ok low and the saved code restored, and one raised together with en or while en is low always does. While a search runs, chop alternates every sample, so every sum holds both chop states equally. Each step waits two settling samples and then sums 2·code − 1023 over its samples. A sum of exactly zero reads as negative. Table 2 lists the steps, where s is the sign found in the first step and m the magnitude kept so far.
 
 | Step        | trim        | half                    | Samples | Decision                          |
 |-------------|-------------|-------------------------|---------|-----------------------------------|
